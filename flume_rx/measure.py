@@ -1,0 +1,283 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import stimulus
+from .stimulus import BIT_TIME, FIRST_BIT, RUN_LENGTH
+from .waves import WaveError, read
+
+DELAY_STEPS = 64
+DELAY_SPAN = 4
+PRBS_PERIOD = 127
+
+EYE_START = 300e-9
+EYE_BITS = 2 * PRBS_PERIOD
+CID_START = 100e-9
+RUN_EARLY = 10
+RUN_LATE = 100
+MIDBAND = 10e6
+RELEASE = 200e-9
+SETTLED_WINDOW = 300e-9
+TOLERANCE = 0.1
+FAST_LIMIT = 0.1
+
+
+class MeasureError(Exception):
+    pass
+
+
+# sampling
+
+def instants(indices, delay):
+    return FIRST_BIT + np.asarray(indices) * BIT_TIME + delay
+
+
+def sample(time, values, at):
+    at = np.asarray(at)
+    if at.size == 0:
+        raise MeasureError("no bits to sample")
+    outside = at[(at < time[0]) | (at > time[-1])]
+    if outside.size:
+        raise MeasureError(
+            f"sample at {outside[0] * 1e9:.4g} ns lies outside the record "
+            f"({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
+    return np.interp(at, time, values)
+
+
+def centred_after(count, start):
+    first = math.floor((start - FIRST_BIT) / BIT_TIME - 0.5) + 1
+    return np.arange(max(first, 0), count)
+
+
+def height(samples, levels):
+    ones = samples[levels == 1]
+    zeros = samples[levels == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasureError("the bits hold only one level")
+    return ones.min() - zeros.max()
+
+
+def amplitude(samples, levels):
+    value = samples[levels == 1].mean() - samples[levels == 0].mean()
+    if not value > 0:
+        raise MeasureError(f"eye amplitude is {value * 1e3:.4g} mV, not positive")
+    return value
+
+
+def best_delay(time, difference, bits, indices):
+    delays = np.arange(DELAY_SPAN * DELAY_STEPS + 1) * (BIT_TIME / DELAY_STEPS)
+    levels = bits[indices]
+    heights = [height(sample(time, difference, instants(indices, delay)), levels)
+               for delay in delays]
+    best = int(np.argmax(heights))
+    return delays[best], heights[best]
+
+
+# eye
+
+def eye(time, outp, outn, bits):
+    bits = np.asarray(bits)
+    indices = centred_after(len(bits), EYE_START)[:EYE_BITS]
+    if indices.size < EYE_BITS:
+        raise MeasureError(f"pattern holds {indices.size} bits after 300 ns, {EYE_BITS} needed")
+    delay, value = best_delay(time, outp - outn, bits, indices)
+    return {"eye_height_mv": value * 1e3, "delay_ns": delay * 1e9}
+
+
+# consecutive identical digits
+
+def inserted_runs(bits):
+    # take the runs by position, because the prbs digits beside a run can lengthen it
+    starts = (PRBS_PERIOD, 2 * PRBS_PERIOD + RUN_LENGTH)
+    if len(bits) != 3 * PRBS_PERIOD + 2 * RUN_LENGTH:
+        raise MeasureError(f"pattern holds {len(bits)} bits, not prbs, run, prbs, run, prbs")
+    runs = []
+    for start in starts:
+        run = bits[start:start + RUN_LENGTH]
+        if np.any(run != run[0]):
+            raise MeasureError(f"bits {start} to {start + RUN_LENGTH - 1} are not one run")
+        runs.append((start, int(run[0])))
+    if sorted(digit for _, digit in runs) != [0, 1]:
+        raise MeasureError("pattern must hold one run of ones and one of zeros")
+    return runs
+
+
+def cid(time, outp, outn, bits):
+    bits = np.asarray(bits)
+    difference = outp - outn
+    runs = inserted_runs(bits)
+    training = centred_after(PRBS_PERIOD, CID_START)
+    delay, _ = best_delay(time, difference, bits, training)
+
+    everything = np.arange(len(bits))
+    at = instants(everything, delay)
+    counted = everything[(at > CID_START) & (at <= time[-1])]
+    received = sample(time, difference, instants(counted, delay)) > 0
+    errors = int(np.count_nonzero(received != (bits[counted] == 1)))
+
+    figures = {}
+    for start, digit in runs:
+        segment = np.arange(start - PRBS_PERIOD, start)
+        segment = segment[instants(segment, delay) > CID_START]
+        scale = amplitude(sample(time, difference, instants(segment, delay)), bits[segment])
+        early, late = sample(time, difference,
+                             instants([start + RUN_EARLY - 1, start + RUN_LATE - 1], delay))
+        figures["shift_ones_pct" if digit else "shift_zeros_pct"] = abs(late - early) / scale * 100
+
+    return {
+        "shift_pct": max(figures["shift_ones_pct"], figures["shift_zeros_pct"]),
+        "shift_ones_pct": figures["shift_ones_pct"],
+        "shift_zeros_pct": figures["shift_zeros_pct"],
+        "bit_errors": errors,
+    }
+
+
+# transimpedance and cutoffs
+
+def crossing(log_frequency, level_db, start, target):
+    x0, y0 = start
+    for x1, y1 in zip(log_frequency, level_db):
+        if y1 <= target:
+            return 10 ** (x0 + (target - y0) * (x1 - x0) / (y1 - y0))
+        x0, y0 = x1, y1
+    return None
+
+
+def ac(frequency, zt):
+    if np.any(zt <= 0):
+        raise MeasureError("transimpedance is not positive everywhere")
+    if not frequency[0] <= MIDBAND <= frequency[-1]:
+        raise MeasureError(
+            f"sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz misses 10 MHz")
+
+    log_frequency = np.log10(frequency)
+    middle = math.log10(MIDBAND)
+    reference = 20 * math.log10(np.interp(middle, log_frequency, zt))
+    level_db = 20 * np.log10(zt)
+    target = reference - 3
+
+    above = frequency > MIDBAND
+    below = frequency < MIDBAND
+    high = crossing(log_frequency[above], level_db[above], (middle, reference), target)
+    low = crossing(log_frequency[below][::-1], level_db[below][::-1], (middle, reference), target)
+    if high is None:
+        raise MeasureError(f"no upper -3 dB point up to {frequency[-1]:.4g} Hz")
+    if low is None:
+        raise MeasureError(f"no lower -3 dB point down to {frequency[0]:.4g} Hz")
+
+    return {"zt_dbohm": reference, "f_high_mhz": high / 1e6, "f_low_khz": low / 1e3}
+
+
+# wake-up
+
+def wakeup(reference, run, bits, vdd):
+    """reference and run are (time, outp, outn, fast) as read from the files."""
+    bits = np.asarray(bits)
+    reference_time, reference_outp, reference_outn, reference_fast = reference
+    run_time, run_outp, run_outn = run[:3]
+
+    if reference_fast.max() > FAST_LIMIT * vdd:
+        raise MeasureError(
+            f"fast reaches {reference_fast.max():.3g} V in the reference run, "
+            f"above {FAST_LIMIT * vdd:.3g} V")
+
+    reference_difference = reference_outp - reference_outn
+    run_difference = run_outp - run_outn
+
+    # every candidate delay must sample inside the reference record
+    training = centred_after(len(bits), EYE_START)
+    training = training[instants(training, DELAY_SPAN * BIT_TIME) <= reference_time[-1]]
+    delay, _ = best_delay(reference_time, reference_difference, bits, training)
+    scale = amplitude(sample(reference_time, reference_difference, instants(training, delay)),
+                      bits[training])
+
+    end = min(reference_time[-1], run_time[-1])
+    everything = np.arange(len(bits))
+    at = instants(everything, delay)
+    at = at[(at > RELEASE) & (at <= end)]
+    error = np.abs(sample(run_time, run_difference, at)
+                   - sample(reference_time, reference_difference, at))
+    late = at[error > TOLERANCE * scale]
+
+    stale = late[late > run_time[-1] - SETTLED_WINDOW]
+    if stale.size:
+        raise MeasureError(
+            f"{stale.size} bits in the last 300 ns still differ from the reference "
+            f"by over 10% of the eye amplitude, the last at {stale[-1] * 1e9:.4g} ns")
+
+    wake = late[-1] - RELEASE if late.size else 0.0
+    return {"wake_ns": wake * 1e9}
+
+
+# command line
+
+def measure_eye(folder):
+    time, outp, outn = read(folder / "eye.dat", 3, until=stimulus.stop_time("eye"))
+    return eye(time, outp, outn, stimulus.pattern("eye"))
+
+
+def measure_cid(folder):
+    time, outp, outn = read(folder / "cid.dat", 3, until=stimulus.stop_time("cid"))
+    return cid(time, outp, outn, stimulus.pattern("cid"))
+
+
+def measure_ac(folder):
+    frequency, zt = read(folder / "ac.dat", 2)
+    return ac(frequency, zt)
+
+
+def measure_wakeup(folder):
+    text = os.environ.get("SIGNOFF_VDD", "1.8")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    stop = stimulus.stop_time("wake")
+    reference = read(folder / "wake_ref.dat", 4, until=stop)
+    run = read(folder / "wake_run.dat", 4, until=stop)
+    return wakeup(reference, run, stimulus.pattern("wake"), vdd)
+
+
+BENCHES = {
+    "eye": measure_eye,
+    "cid": measure_cid,
+    "ac": measure_ac,
+    "wakeup": measure_wakeup,
+}
+
+
+def main(argv):
+    if not 1 <= len(argv) <= 2 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m flume_rx.measure {{{','.join(BENCHES)}}} [FOLDER]",
+              file=sys.stderr)
+        return 2
+    bench = argv[0]
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"measure {bench}: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+
+    try:
+        figures = BENCHES[bench](Path(folder))
+    except (WaveError, MeasureError) as error:
+        print(f"measure {bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"measure {bench}: {name} is {value}", file=sys.stderr)
+            return 1
+
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,26 @@
+* flume_rx top level
+.subckt flume_rx vdd vss ina inb outp outn ibias pd clk
+xcore vdd vss ina inb outp outn ibias pd fast flume_rx_core
+xseq clk pd fast vdd vss seq
+cwfast fast vss 10f
+.ends flume_rx
+
+* analog core; small-signal benches drive fast themselves, because an operating point cannot hold the flops' idle state
+.subckt flume_rx_core vdd vss ina inb outp outn ibias pd fast
+xbias vdd vss ibias pd nb pb vbcg vhold bias
+xtia vdd vss ina inb tiaa tiab vbcg nb vhold pd tia
+xma vdd vss tiab tiaa map man nb ma
+xbuf vdd vss map man outp outn nb pd buf
+xlpf vss outp outn filtp filtn fast lpf
+xgm vdd vss filtp filtn ina inb pb gm
+
+* estimated wire loads between blocks
+cwtiaa tiaa vss 20f
+cwtiab tiab vss 20f
+cwmap map vss 20f
+cwman man vss 20f
+cwoutp outp vss 30f
+cwoutn outn vss 30f
+cwfiltp filtp vss 30f
+cwfiltn filtn vss 30f
+.ends flume_rx_core

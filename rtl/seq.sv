@@ -1,0 +1,46 @@
+module seq #(
+    parameter int FAST_CYCLES = 12
+) (
+    input  logic clk,
+    input  logic pd,
+    output logic fast
+);
+
+    localparam int COUNT_WIDTH = $clog2(FAST_CYCLES + 1);
+
+    logic enable_latched;
+    logic gated_clk;
+    logic [1:0] release_sync;
+    logic released;
+    logic [COUNT_WIDTH-1:0] count;
+    logic done;
+
+    // clock gate
+    always_latch
+        if (!clk)
+            enable_latched <= !pd && !done;
+
+    assign gated_clk = clk && enable_latched;
+
+    // release synchroniser
+    always_ff @(posedge gated_clk or posedge pd)
+        if (pd)
+            release_sync <= '0;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+
+    assign released = release_sync[1];
+
+    // bypass counter
+    always_ff @(posedge gated_clk or negedge released)
+        if (!released) begin
+            count <= '0;
+            done <= 1'b0;
+        end else if (!done) begin
+            count <= count + 1'b1;
+            done <= count == COUNT_WIDTH'(FAST_CYCLES - 1);
+        end
+
+    assign fast = !done;
+
+endmodule

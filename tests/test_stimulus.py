@@ -1,0 +1,107 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from flume_rx import stimulus
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def pwl_points(text):
+    body = text.split("pwl(", 1)[1].split(")", 1)[0]
+    fields = [field for line in body.splitlines() for field in line.lstrip("+ ").split()]
+    numbers = [float(field) for field in fields]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_prbs7_period_and_balance():
+    bits = stimulus.prbs7(3 * 127)
+    assert set(bits) == {0, 1}
+    assert bits[127:254] == bits[:127]
+    assert bits[254:] == bits[:127]
+    assert sum(bits[:127]) == 64
+
+
+def test_prbs7_longest_runs():
+    bits = "".join(map(str, stimulus.prbs7(254)))
+    assert "1111111" in bits and "11111111" not in bits
+    assert "000000" in bits and "0000000" not in bits
+
+
+def test_prbs7_recurrence():
+    bits = stimulus.prbs7(300)
+    for k in range(7, 300):
+        assert bits[k] == bits[k - 7] ^ bits[k - 6]
+
+
+def test_pattern_lengths():
+    assert len(stimulus.pattern("eye")) == 376
+    assert len(stimulus.pattern("wake")) == 992
+    assert stimulus.stop_time("cid") == pytest.approx(1472.5e-9)
+
+
+def test_cid_layout():
+    sequence = stimulus.prbs7(127)
+    bits = stimulus.pattern("cid")
+    assert len(bits) == 581
+    assert bits[:127] == sequence
+    assert bits[127:227] == [1] * 100
+    assert bits[227:354] == sequence
+    assert bits[354:454] == [0] * 100
+    assert bits[454:] == sequence
+
+
+def test_unknown_pattern():
+    with pytest.raises(ValueError):
+        stimulus.pattern("nokit")
+
+
+@pytest.mark.parametrize("name", ["eye", "cid", "wake"])
+def test_photocurrent_levels(name):
+    bits = stimulus.pattern(name)
+    text = stimulus.subcircuit(name, bits)
+    lines = text.splitlines()
+    assert lines[0].startswith("*") and "python3 -m flume_rx.stimulus" in lines[0]
+    assert lines[1] == f".subckt light_{name} k a"
+    assert lines[2].startswith("iph k a pwl(")
+    assert all(line.startswith("+") for line in lines[3:-2])
+    assert lines[-1] == f".ends light_{name}"
+
+    time, current = pwl_points(text)
+    assert np.all(np.diff(time) > 0)
+    assert time[0] == 0 and current[0] == pytest.approx(15e-6)
+
+    # average before the first bit, then each bit at its centre
+    assert np.interp(19.9e-9, time, current) == pytest.approx(15e-6)
+    centres = 20e-9 + (np.arange(len(bits)) + 0.5) * 2.5e-9
+    assert np.allclose(np.interp(centres, time, current), np.array(bits) * 30e-6, atol=1e-12)
+
+    # every ramp lasts 100 ps and starts on a bit boundary
+    ramps = np.flatnonzero(np.diff(current) != 0)
+    assert np.allclose(time[ramps + 1] - time[ramps], 100e-12, atol=1e-15)
+    boundaries = (time[ramps] - 20e-9) / 2.5e-9
+    assert np.allclose(boundaries, np.round(boundaries), atol=1e-6)
+
+    # corner points only
+    changes = 1 + sum(a != b for a, b in zip(bits, bits[1:]))
+    assert len(time) == 1 + 2 * changes
+
+
+@pytest.mark.parametrize("name", ["eye", "cid", "wake"])
+def test_committed_parts_match(name):
+    path = ROOT / "bench" / "parts" / f"light_{name}.spice"
+    assert path.read_text() == stimulus.subcircuit(name, stimulus.pattern(name))
+
+
+def test_main_writes_three_files(tmp_path):
+    assert stimulus.main([str(tmp_path)]) == 0
+    names = sorted(path.name for path in tmp_path.iterdir())
+    assert names == ["light_cid.spice", "light_eye.spice", "light_wake.spice"]
+    for path in tmp_path.iterdir():
+        assert re.search(r"\.subckt light_\w+ k a", path.read_text())
+
+
+def test_main_needs_folder(tmp_path):
+    assert stimulus.main([str(tmp_path / "absent")]) == 1
