@@ -1,0 +1,17 @@
+flume_rx cid: runs of 100 identical digits between PRBS7 segments
+.include parts/rig.spice
+.include parts/common.spice
+.include parts/clocked.spice
+.include parts/light_cid.spice
+xlight junction inb light_cid
+vpdin pdsrc 0 0
+rpd pdsrc pd 100
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+tran 50p 1472.5n
+wrdata cid.dat v(outp) v(outn)
+.endc
+.end
