@@ -1,0 +1,19 @@
+Main amplifier gain too high
+============================
+
+With 48 um input pairs in both main-amplifier stages, the ac bench at tt gave a
+transimpedance of 86.6 dBohm (21 kohm), more than twice the budget. At 30 uA the eye
+would have been about 640 mV differential at tt and would have driven the second stage
+and the followers out of their linear range at ss_cold.
+
+Cause
+-----
+
+The pairs were sized for g_m at the full tail current in strong inversion, and the
+short-channel devices reached a higher g_m than estimated.
+
+Fix
+---
+
+The first-stage pair is 16 um and the second-stage pair 12 um. The ac bench then gives
+79.3 dBohm at tt and 74.1 to 82.0 dBohm over the four corners.
