@@ -12,12 +12,12 @@ xms2 ibias pd vhold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 * nfet mirror reference, the 20 uA unit
 xmref nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pfet mirror reference
+* pfet mirror reference, at a low density for a small tail vdsat in gm
 xmpl pb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpref pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpref pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=23.16 ps=23.16
 
 * tia gate bias: a tenth of m1 at a tenth of its current, on the 0.45 V replica of ina
-xmrep vbcg pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmrep vbcg pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=23.16 ps=23.16
 xmcg vbcg vbcg vhold vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1 ad=0.93 as=0.93 pd=7.04 ps=7.04
 xrhold vhold vss vss sky130_fd_pr__res_high_po w=1.41 l=96.6
 

@@ -1,9 +1,9 @@
 * nfet source-follower output buffer
 .subckt buf vdd vss inp inn outp outn nb pd
 
-* followers, 600 uA each
-xmfp dp inp outp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=46.32 ps=46.32
-xmfn dn inn outn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=46.32 ps=46.32
+* followers, 600 uA each, narrow for a large vgs that keeps outp and outn inside the gm pair range
+xmfp dp inp outp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=28.32 ps=28.32
+xmfn dn inn outn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=28.32 ps=28.32
 
 * drain switches open in power-down, so the followers draw nothing against the pull-downs
 xmsp dp pd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=28.32 ps=28.32

@@ -13,9 +13,9 @@ xm2p outn d1p t2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd
 xm2n outp d1n t2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xmt2 t2 nb vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=69.6 as=69.6 pd=277.92 ps=277.92
 
-* 520 ohm loads put the outputs near 1.5 V, low enough for the gm pair after the followers
-xr2p vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=3.29
-xr2n vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=3.29
+* 600 ohm loads put the outputs near 1.45 V, low enough for the gm pair after the followers
+xr2p vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=4.0
+xr2n vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=4.0
 
 * estimated wire loads
 cwd1p d1p vss 10f
