@@ -1,6 +1,6 @@
 # make: sequencer netlist, stimulus and the typical PRBS7 eye with its plot
 # make check: pytest, signoff run on each configuration, pending list
-# make corners: every bench at every locked corner, outside CI
+# make corners: every bench at the locked corners and the crossings, outside CI, into doc/corners.rst
 
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
@@ -8,6 +8,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ := build/seq
+BENCHES := ac eye cid offset wakeup stab noise pd
+LOCKED := tt ss_cold ss_hot ff_hot
+CROSSINGS := ff_1v62_85c_rclow ff_1v62_m40c_rchigh ss_1v98_85c_rclow ss_1v62_m40c_rclow ff_1v98_85c_rchigh
 
 all: seq stimulus eye
 
@@ -39,12 +42,16 @@ check: seq
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-corners: seq
-	@for bench in ac eye cid offset wakeup stab noise pd; do \
-		for corner in tt ss_cold ss_hot ff_hot; do \
-			signoff sim signoff/flume_rx.toml $$bench --corner $$corner; \
-		done; \
-	done
+# four corners at a time, two ngspice runs each; a failed run is recorded, not fatal
+corners: seq stimulus
+	rm -rf build/corners
+	$(MAKE) -j 4 $(addprefix build/corners/,$(addsuffix .log,$(LOCKED) $(CROSSINGS)))
+	$(PYTHON) scripts/corners_table.py build/corners doc/corners.rst $(LOCKED) $(CROSSINGS)
+
+build/corners/%.log:
+	mkdir -p build/corners
+	signoff sim bench/crossings.toml $(BENCHES) --corner $* -j 2 --out build/corners/$* > $@ 2>&1; \
+		echo "exit status $$?" >> $@
 
 clean:
 	rm -rf build
