@@ -16,9 +16,10 @@ The pfet_01v8 threshold is near 1.0 V, higher than the level budget assumed.
 Fix
 ---
 
-The second main-amplifier stage has 520 ohm loads, so its outputs sit near 1.5 V at tt
-and the followers put outp and outn near 0.63 V. The gm tail was cut to 200 uA and the
-pair's well is tied to its tail, which lowers the source-gate voltage to about 1.0 V at
-tt. The gm pair still works with its gates at 0 V, as needed after a cold start.
-The ac and stab benches at all four corners show the loop working (both cutoffs and the
-loop gain in the results table of the README).
+The second main-amplifier stage has 600 ohm loads, so its outputs sit near 1.43 V at tt
+and the followers put outp and outn at 0.55 V at tt and 0.37 V at ss_cold (operating
+point of the ac bench's circuit, signoff sim at commit aa19df1). The gm tail was cut to
+200 uA and the pair's well is tied to its tail, which lowers the source-gate voltage to
+about 1.0 V at tt. The gm pair still works with its gates at 0 V, as needed after a cold
+start. The ac and stab benches show the loop working at the four locked corners and the
+five crossings, with a loop gain of 3.7 to 18 (doc/corners.rst).

@@ -16,4 +16,5 @@ Fix
 ---
 
 The first-stage pair is 16 um and the second-stage pair 12 um. The ac bench then gives
-79.3 dBohm at tt and 74.1 to 82.0 dBohm over the four corners.
+80.2 dBohm at tt and 74.9 to 83.0 dBohm over the four locked corners (make corners at
+commit aa19df1).

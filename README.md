@@ -49,7 +49,7 @@ signoff/pending.
 |---|---|
 | `make` | synthesises the sequencer onto sky130_fd_sc_hd, writes its SPICE, regenerates the photocurrent patterns, and runs the PRBS7 eye at tt with its plot (build/eye_tt.png) |
 | `make check` | runs pytest, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
-| `make corners` | runs every bench at every locked corner, one at a time |
+| `make corners` | runs every bench at the four locked corners and at the five crossings of the supply, temperature and passive ranges, outside CI, and writes doc/corners.rst |
 
 The project needs ngspice, Yosys, Python 3 with numpy, scipy, matplotlib and pytest, the
 sky130A PDK under $PDK_ROOT, and the sign-off tool `signoff`. `signoff run` compares
@@ -68,4 +68,4 @@ signoff/pending.
 | scripts/ | sequencer synthesis and netlisting, plots, the results table |
 | tests/ | pytest, and the planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and notes on design failures |
+| doc/ | design review table, figures at the corners and crossings, and notes on design failures |
