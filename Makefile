@@ -45,6 +45,9 @@ check: seq
 # four corners at a time, two ngspice runs each; a failed run is recorded, not fatal
 corners: seq stimulus
 	rm -rf build/corners
+	mkdir -p build/corners
+	git describe --always --dirty=' with uncommitted changes' > build/corners/commit
+	date +%F >> build/corners/commit
 	$(MAKE) -j 4 $(addprefix build/corners/,$(addsuffix .log,$(LOCKED) $(CROSSINGS)))
 	$(PYTHON) scripts/corners_table.py build/corners doc/corners.rst $(LOCKED) $(CROSSINGS)
 
