@@ -52,7 +52,6 @@ corners: seq stimulus
 	$(PYTHON) scripts/corners_table.py build/corners doc/corners.rst $(LOCKED) $(CROSSINGS)
 
 build/corners/%.log:
-	mkdir -p build/corners
 	signoff sim bench/crossings.toml $(BENCHES) --corner $* -j 2 --out build/corners/$* > $@ 2>&1; \
 		echo "exit status $$?" >> $@
 
