@@ -1,6 +1,8 @@
 # make: sequencer netlist, stimulus and the typical PRBS7 eye with its plot
-# make check: pytest, signoff run on each configuration, pending list
+# make layout: tia, gm and lpf drawn from layout/*.tcl into build/layout
+# make check: layouts, pytest, signoff run on each configuration, pending list
 # make corners: every bench at the locked corners and the crossings, outside CI, into doc/corners.rst
+# make extremes: wake-up at the fastest and slowest bypassed loop, outside CI, into build/extremes
 
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
@@ -9,6 +11,8 @@ export PDK ?= sky130A
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ := build/seq
 BENCHES := ac eye cid offset wakeup stab noise pd
+DRAWN := tia gm lpf
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LOCKED := tt ss_cold ss_hot ff_hot
 CROSSINGS := ff_1v62_85c_rclow ff_1v62_m40c_rchigh ss_1v98_85c_rclow ss_1v62_m40c_rclow ff_1v98_85c_rchigh
 
@@ -26,6 +30,14 @@ $(SEQ)/seq.spice: $(SEQ)/seq.v scripts/seq_spice.py
 $(SEQ)/seq_ic.spice: $(SEQ)/seq.spice scripts/seq_idle.py
 	$(PYTHON) scripts/seq_idle.py $(SEQ)/seq_state.txt $(SEQ)
 
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -s $@
+
 stimulus:
 	$(PYTHON) -m flume_rx.stimulus bench/parts
 
@@ -33,7 +45,7 @@ eye: seq
 	signoff sim signoff/flume_rx.toml eye --corner tt
 	$(PYTHON) scripts/plot_eye.py build/signoff/flume_rx.sim.eye/spec/eye/tt/eye.dat build/eye_tt.png
 
-check: seq
+check: seq layout
 	$(PYTHON) -m pytest -q
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -55,7 +67,15 @@ build/corners/%.log:
 	signoff sim bench/crossings.toml $(BENCHES) --corner $* -j 2 --out build/corners/$* > $@ 2>&1; \
 		echo "exit status $$?" >> $@
 
+extremes: seq stimulus layout
+	rm -rf build/extremes
+	mkdir -p build/extremes
+	git describe --always --dirty=' with uncommitted changes' > build/extremes/commit
+	signoff sim bench/extremes.toml wakeup --corner fastest_bypass,slowest_bypass_plus,slowest_bypass_minus \
+		-j 3 --out build/extremes > build/extremes/wakeup.log 2>&1; echo "exit status $$?" >> build/extremes/wakeup.log
+	cat build/extremes/wakeup.log
+
 clean:
 	rm -rf build
 
-.PHONY: all seq stimulus eye check corners clean
+.PHONY: all seq layout stimulus eye check corners extremes clean

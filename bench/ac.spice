@@ -4,8 +4,9 @@ flume_rx ac: transimpedance and both cutoffs
 .include ../netlist/flume_rx.spice
 
 * analog core with the sequencer idle
-xdut vdd 0 ina inb outp outn ibias pd fast flume_rx_core
+xdut vdd 0 ina inb outp outn ibias pd fast partial flume_rx_core
 rfast fast 0 1k
+rpartial partial 0 1k
 vpdin pd 0 0
 
 * average light, 1 A of ac photocurrent

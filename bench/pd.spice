@@ -1,6 +1,7 @@
 flume_rx pd: supply current in power-down
 .include parts/rig.spice
 .include parts/common.spice
+.param clock_delay=10n
 .include parts/clocked.spice
 .include parts/light_eye.spice
 xlight junction inb light_eye
@@ -8,7 +9,7 @@ vpdin pdsrc 0 {vdd}
 rpd pdsrc pd 100
 
 .control
-save i(vdd) v(outp) v(outn) v(ina) v(inb) v(xdut.fast)
+save i(vdd) v(outp) v(outn) v(ina) v(inb) v(xdut.fast) v(xdut.partial)
 tran 1n 1u
 meas tran idd avg i(vdd) from=900n to=1u
 let idd_ua = -idd*1e6

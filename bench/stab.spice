@@ -13,7 +13,7 @@ xbias vdd 0 ibias pd nb pb vbcg vhold bias
 xtia vdd 0 ina inb tiaa tiab vbcg nb vhold pd tia
 xma vdd 0 tiab tiaa map man nb ma
 xbuf vdd 0 map man outp outn nb pd buf
-xlpf 0 outp outn filtp filtn fast lpf
+xlpf 0 outp outn filtp filtn fast partial lpf
 xgm vdd 0 gatep gaten ina inb pb gm
 cwtiaa tiaa 0 20f
 cwtiab tiab 0 20f
@@ -29,6 +29,8 @@ vinjp gatep filtp dc 0 ac 0.5
 vinjn gaten filtn dc 0 ac 0.5 180
 vfast fastsrc 0 0
 rfast fastsrc fast 1k
+vpartial partialsrc 0 0
+rpartial partialsrc partial 1k
 vpdin pd 0 0
 iph junction inb dc 15u
 
@@ -43,10 +45,21 @@ meas ac unity_normal when loopmag=1 fall=1
 meas ac phase_normal find loopphase at=unity_normal
 let pm_normal = 180+phase_normal
 
-* bypassed, as during wake-up
+* partial step of the wake-up
 op
 let vdd_level = v(vdd)
-alter vfast dc=$&vdd_level
+set vdd_value = $&vdd_level
+alter vpartial dc=$vdd_value
+ac dec 20 1 10g
+let loop = -(v(filtp)-v(filtn))/(v(gatep)-v(gaten))
+let loopmag = mag(loop)
+let loopphase = 180/pi*cph(loop)
+meas ac unity_partial when loopmag=1 fall=1
+meas ac phase_partial find loopphase at=unity_partial
+let pm_partial = 180+phase_partial
+
+* deep step, both switches on
+alter vfast dc=$vdd_value
 ac dec 20 1 10g
 let loop = -(v(filtp)-v(filtn))/(v(gatep)-v(gaten))
 let loopmag = mag(loop)
@@ -54,9 +67,12 @@ let loopphase = 180/pi*cph(loop)
 meas ac unity_bypassed when loopmag=1 fall=1
 meas ac phase_bypassed find loopphase at=unity_bypassed
 let pm_bypassed = 180+phase_bypassed
+
 let pm_normal = ac1.pm_normal
-let phase_margin_deg = (pm_normal+pm_bypassed-abs(pm_normal-pm_bypassed))/2
+let pm_partial = ac2.pm_partial
+let phase_margin_deg = (pm_normal+pm_partial-abs(pm_normal-pm_partial))/2
+let phase_margin_deg = (phase_margin_deg+pm_bypassed-abs(phase_margin_deg-pm_bypassed))/2
 let loop_gain_db = ac1.loop_gain_db
-print loop_gain_db pm_normal pm_bypassed phase_margin_deg
+print loop_gain_db pm_normal pm_partial pm_bypassed phase_margin_deg
 .endc
 .end

@@ -19,10 +19,11 @@ CID_START = 100e-9
 RUN_EARLY = 10
 RUN_LATE = 100
 MIDBAND = 10e6
-RELEASE = 200e-9
+EARLIEST_RELEASE = 150e-9
 SETTLED_WINDOW = 300e-9
 TOLERANCE = 0.1
 FAST_LIMIT = 0.1
+WAKE_RUNS = ("nominal", "high", "low")
 
 
 class MeasureError(Exception):
@@ -174,15 +175,23 @@ def ac(frequency, zt):
 # wake-up
 
 def wakeup(reference, run, bits, vdd):
-    """reference and run are (time, outp, outn, fast) as read from the files."""
+    """reference is (time, outp, outn, fast, partial) and run is the same with pd, as read from the files."""
     bits = np.asarray(bits)
-    reference_time, reference_outp, reference_outn, reference_fast = reference
-    run_time, run_outp, run_outn = run[:3]
+    reference_time, reference_outp, reference_outn = reference[:3]
+    run_time, run_outp, run_outn, _, _, run_pd = run
 
-    if reference_fast.max() > FAST_LIMIT * vdd:
-        raise MeasureError(
-            f"fast reaches {reference_fast.max():.3g} V in the reference run, "
-            f"above {FAST_LIMIT * vdd:.3g} V")
+    for name, level in zip(("fast", "partial"), reference[3:5]):
+        if level.max() > FAST_LIMIT * vdd:
+            raise MeasureError(
+                f"{name} reaches {level.max():.3g} V in the reference run, "
+                f"above {FAST_LIMIT * vdd:.3g} V")
+
+    falling = np.flatnonzero((run_pd[:-1] >= vdd / 2) & (run_pd[1:] < vdd / 2))
+    if run_pd[0] < vdd / 2 or falling.size != 1:
+        raise MeasureError("pd does not start high and fall once in the run")
+    release = run_time[falling[0] + 1]
+    if release < EARLIEST_RELEASE:
+        raise MeasureError(f"pd falls at {release * 1e9:.4g} ns, before the operating point has settled")
 
     reference_difference = reference_outp - reference_outn
     run_difference = run_outp - run_outn
@@ -197,7 +206,7 @@ def wakeup(reference, run, bits, vdd):
     end = min(reference_time[-1], run_time[-1])
     everything = np.arange(len(bits))
     at = instants(everything, delay)
-    at = at[(at > RELEASE) & (at <= end)]
+    at = at[(at > release) & (at <= end)]
     error = np.abs(sample(run_time, run_difference, at)
                    - sample(reference_time, reference_difference, at))
     late = at[error > TOLERANCE * scale]
@@ -208,8 +217,7 @@ def wakeup(reference, run, bits, vdd):
             f"{stale.size} bits in the last 300 ns still differ from the reference "
             f"by over 10% of the eye amplitude, the last at {stale[-1] * 1e9:.4g} ns")
 
-    wake = late[-1] - RELEASE if late.size else 0.0
-    return {"wake_ns": wake * 1e9}
+    return (late[-1] - release if late.size else 0.0) * 1e9
 
 
 # command line
@@ -229,16 +237,21 @@ def measure_ac(folder):
     return ac(frequency, zt)
 
 
-def measure_wakeup(folder):
+def measure_wakeup(folder, runs=WAKE_RUNS):
     text = os.environ.get("SIGNOFF_VDD", "1.8")
     try:
         vdd = float(text)
     except ValueError:
         raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
     stop = stimulus.stop_time("wake")
-    reference = read(folder / "wake_ref.dat", 4, until=stop)
-    run = read(folder / "wake_run.dat", 4, until=stop)
-    return wakeup(reference, run, stimulus.pattern("wake"), vdd)
+    bits = stimulus.pattern("wake")
+    reference = read(folder / "wake_ref.dat", 5, until=stop)
+    figures = {}
+    for name in runs:
+        run = read(folder / f"wake_{name}.dat", 6, until=stop)
+        figures[f"wake_{name}_ns"] = wakeup(reference, run, bits, vdd)
+    figures["wake_ns"] = max(figures.values())
+    return figures
 
 
 BENCHES = {
@@ -246,6 +259,7 @@ BENCHES = {
     "cid": measure_cid,
     "ac": measure_ac,
     "wakeup": measure_wakeup,
+    "wakeup_mismatch": lambda folder: measure_wakeup(folder, runs=("nominal",)),
 }
 
 

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -13,6 +14,11 @@ WAKE_STOP = 2.5e-6
 
 PICOSECOND = 1e-12
 POINTS_PER_LINE = 4
+
+# wake-up phases: the bypass ends where a running average of the pattern is highest or lowest
+AVERAGE_BITS = 50
+AVERAGE_PERIODS = 20
+PHASE_EARLIEST = 800e-9
 
 
 def prbs7(count):
@@ -54,6 +60,30 @@ def stop_time(name):
     return FIRST_BIT + len(pattern(name)) * BIT_TIME
 
 
+def average_extremes(bits, time_constant=AVERAGE_BITS):
+    # steady-state exponential average over the repeated pattern, in bits of the period
+    decay = math.exp(-1 / time_constant)
+    level = 0.0
+    averages = []
+    for _ in range(AVERAGE_PERIODS):
+        averages = []
+        for bit in bits:
+            level = decay * level + (1 - decay) * bit
+            averages.append(level)
+    return averages.index(max(averages)), averages.index(min(averages))
+
+
+def phase_ends(period_bits=127):
+    # the end of the extreme bit, first after PHASE_EARLIEST, so that the release follows the operating point
+    ends = []
+    for index in average_extremes(prbs7(period_bits)):
+        count = index + 1
+        while FIRST_BIT + count * BIT_TIME < PHASE_EARLIEST:
+            count += period_bits
+        ends.append(FIRST_BIT + count * BIT_TIME)
+    return ends
+
+
 def corners(bits):
     # integer picoseconds, so that no edge drifts by rounding
     period = round(BIT_TIME / PICOSECOND)
@@ -83,7 +113,11 @@ def subcircuit(name, bits):
     for first in range(0, len(points), POINTS_PER_LINE):
         chunk = points[first:first + POINTS_PER_LINE]
         lines.append("+ " + "  ".join(f"{t * PICOSECOND:.6e} {i:.6g}" for t, i in chunk))
-    lines += ["+ )", f".ends light_{name}", ""]
+    lines += ["+ )", f".ends light_{name}"]
+    if name == "wake":
+        high, low = phase_ends()
+        lines.append(f".param wake_high_end={high:.6e} wake_low_end={low:.6e}")
+    lines.append("")
     return "\n".join(lines)
 
 

@@ -1,17 +1,18 @@
 * flume_rx top level
 .subckt flume_rx vdd vss ina inb outp outn ibias pd clk
-xcore vdd vss ina inb outp outn ibias pd fast flume_rx_core
-xseq clk pd fast vdd vss seq
+xcore vdd vss ina inb outp outn ibias pd fast partial flume_rx_core
+xseq clk pd fast partial vdd vss seq
 cwfast fast vss 10f
+cwpartial partial vss 10f
 .ends flume_rx
 
 * analog core; small-signal benches drive fast themselves, because an operating point cannot hold the flops' idle state
-.subckt flume_rx_core vdd vss ina inb outp outn ibias pd fast
+.subckt flume_rx_core vdd vss ina inb outp outn ibias pd fast partial
 xbias vdd vss ibias pd nb pb vbcg vhold bias
 xtia vdd vss ina inb tiaa tiab vbcg nb vhold pd tia
 xma vdd vss tiab tiaa map man nb ma
 xbuf vdd vss map man outp outn nb pd buf
-xlpf vss outp outn filtp filtn fast lpf
+xlpf vss outp outn filtp filtn fast partial lpf
 xgm vdd vss filtp filtn ina inb pb gm
 
 * estimated wire loads between blocks

@@ -1,25 +1,31 @@
 * pseudo-differential common-gate tia
 .subckt tia vdd vss ina inb outa outb vbcg nb vhold pd
 
-* common-gate inputs, 200 uA each
-xm1a outa vbcg ina vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=36.64 ps=36.64
-xm1b outb vbcg inb vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=36.64 ps=36.64
+* common-gate inputs, 200 uA each, two 2-finger units per side in one ABBA row
+* drains on the shared middle strip, because the 2 kohm load makes outa more sensitive than ina
+xm1a1 outa vbcg ina vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.64 as=4.96 pd=16.66 ps=33.24
+xm1b1 outb vbcg inb vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.64 as=4.96 pd=16.66 ps=33.24
+xm1b2 outb vbcg inb vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.64 as=4.96 pd=16.66 ps=33.24
+xm1a2 outa vbcg ina vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.64 as=4.96 pd=16.66 ps=33.24
+
+* end dummies of the input row; their gates sit on the vbcg bars, so they are not shorted devices
+xm1d1 vss vbcg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1d2 vss vbcg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * loads, 2 kohm on w=2.85 for matching
 xrda vdd outa vss sky130_fd_pr__res_high_po w=2.85 l=16.3
 xrdb vdd outb vss sky130_fd_pr__res_high_po w=2.85 l=16.3
 
 * tails, 15 mirror units (300 uA) at l=1 for output resistance
-xm3a ina nb vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=69.48 ps=69.48
-xm3b inb nb vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=69.48 ps=69.48
+* four 15 um fingers per side, so that two 2-finger units per side make a common-centroid ABBA row
+xm3a1 ina nb vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xm3b1 inb nb vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xm3b2 inb nb vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xm3a2 ina nb vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+
+* the tail row's and the loads' end dummies are tied wholly to vss, so LVS drops them
 
 * power-down: ina held at the replica level, inb to vss
 xmhold ina pd vhold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmoff inb pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* estimated wire loads
-cwina ina vss 15f
-cwinb inb vss 15f
-cwouta outa vss 10f
-cwoutb outb vss 10f
 .ends tia

@@ -1,18 +1,21 @@
 module seq #(
-    parameter int FAST_CYCLES = 12
+    parameter int DEEP_CYCLES = 8,
+    parameter int PARTIAL_CYCLES = 16
 ) (
     input  logic clk,
     input  logic pd,
-    output logic fast
+    output logic fast,
+    output logic partial
 );
 
-    localparam int COUNT_WIDTH = $clog2(FAST_CYCLES + 1);
+    localparam int COUNT_WIDTH = $clog2(PARTIAL_CYCLES + 1);
 
     logic enable_latched;
     logic gated_clk;
     logic [1:0] release_sync;
     logic released;
     logic [COUNT_WIDTH-1:0] count;
+    logic deep_done;
     logic done;
 
     // clock gate
@@ -31,16 +34,19 @@ module seq #(
 
     assign released = release_sync[1];
 
-    // bypass counter
+    // bypass counter; both steps end on a flop so that neither switch gate glitches
     always_ff @(posedge gated_clk or negedge released)
         if (!released) begin
             count <= '0;
+            deep_done <= 1'b0;
             done <= 1'b0;
         end else if (!done) begin
             count <= count + 1'b1;
-            done <= count == COUNT_WIDTH'(FAST_CYCLES - 1);
+            deep_done <= deep_done || count == COUNT_WIDTH'(DEEP_CYCLES - 1);
+            done <= count == COUNT_WIDTH'(PARTIAL_CYCLES - 1);
         end
 
-    assign fast = !done;
+    assign fast = !deep_done;
+    assign partial = !done;
 
 endmodule

@@ -4,7 +4,8 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = ["clk", "pd", "fast"]
+OUTPUTS = ["fast", "partial"]
+PORTS = ["clk", "pd"] + OUTPUTS
 SUPPLIES = ["vdd", "vss"]
 POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 PHYSICAL_ONLY = re.compile(r"__(fill|tap|decap)", re.IGNORECASE)
@@ -534,7 +535,7 @@ class Circuit:
         for port in PORTS:
             if port in verilog.ranges:
                 raise NetlistError(f"port {port} is a bus")
-        expected = {"clk": "input", "pd": "input", "fast": "output"}
+        expected = {"clk": "input", "pd": "input", **{port: "output" for port in OUTPUTS}}
         for port, direction in expected.items():
             if verilog.directions.get(port) != direction:
                 raise NetlistError(f"port {port} is not an {direction}")
@@ -617,7 +618,8 @@ class Circuit:
                     drivers.setdefault(node, []).append(name)
                 else:
                     loads.setdefault(node, []).append(name)
-        loads.setdefault("fast", []).append("port")
+        for port in OUTPUTS:
+            loads.setdefault(port, []).append("port")
         for port in ("clk", "pd"):
             if port not in loads:
                 raise NetlistError(f"input {port} drives no cell")
@@ -763,10 +765,10 @@ class Simulation:
     def cycle(self):
         self.drive(clk=1)
         high = self.clock_activity()
-        fast = self.values["fast"]
+        outputs = {port: self.values[port] for port in OUTPUTS}
         self.drive(clk=0)
         low = self.clock_activity()
-        return fast, high != low
+        return outputs, high != low
 
     def idle_state(self):
         self.drive(clk=0, pd=1)
@@ -774,29 +776,32 @@ class Simulation:
             _, toggled = self.cycle()
         if toggled:
             raise NetlistError("flop clocks toggle while pd is high; the clock is not gated")
-        if self.values["fast"] != 1:
-            raise NetlistError("fast is not high while pd is high")
+        for port in OUTPUTS:
+            if self.values[port] != 1:
+                raise NetlistError(f"{port} is not high while pd is high")
 
         self.drive(pd=0)
-        fall_edge = None
+        fall_edges = {}
         for edge in range(1, CYCLE_LIMIT + 1):
             before = dict(self.storage)
-            fast, toggled = self.cycle()
-            if fast == 0 and fall_edge is None:
-                fall_edge = edge
-            if fast is None or (fall_edge is not None and fast != 0):
-                raise NetlistError(f"fast is {fast} after clk edge {edge}")
+            outputs, toggled = self.cycle()
+            for port, value in outputs.items():
+                if value == 0 and port not in fall_edges:
+                    fall_edges[port] = edge
+                if value is None or (port in fall_edges and value != 0):
+                    raise NetlistError(f"{port} is {value} after clk edge {edge}")
             if self.storage == before:
                 break
         else:
             raise NetlistError(f"no idle state within {CYCLE_LIMIT} clk cycles")
         if toggled:
             raise NetlistError("flop clocks toggle in the idle state; the clock is not gated")
-        if fall_edge is None:
-            raise NetlistError("fast never falls after pd falls")
+        for port in OUTPUTS:
+            if port not in fall_edges:
+                raise NetlistError(f"{port} never falls after pd falls")
         if any(v is None for state in self.storage.values() for v in state):
             raise NetlistError("the idle state has unknown flop values")
-        return fall_edge
+        return fall_edges
 
     def state_nodes(self, transistors):
         outputs = {}
@@ -830,7 +835,7 @@ def main():
         kit_pins, transistors = read_kit(kit_spice)
         circuit = Circuit(Verilog(args.verilog), kit_pins, liberty)
         simulation = Simulation(circuit)
-        fall_edge = simulation.idle_state()
+        fall_edges = simulation.idle_state()
         text = circuit.spice(kit_pins, args.verilog.name)
         outputs, internal = simulation.state_nodes(transistors)
     except NetlistError as error:
@@ -839,7 +844,8 @@ def main():
 
     args.spice.parent.mkdir(parents=True, exist_ok=True)
     args.spice.write_text(text)
-    lines = [f"# idle logic values of seq nodes; fast falls on clk rising edge {fall_edge} after pd falls"]
+    falls = ", ".join(f"{port} on {edge}" for port, edge in fall_edges.items())
+    lines = [f"# idle logic values of seq nodes; after pd falls the outputs fall on clk rising edges: {falls}"]
     lines += [f"{node} {outputs[node]}" for node in sorted(outputs, key=natural_key)]
     lines += [f"{node} {internal[node]}" for node in sorted(internal, key=natural_key)]
     state_path.write_text("\n".join(lines) + "\n")

@@ -258,29 +258,53 @@ def wake_reference():
     return time, difference, bits
 
 
-def wake_runs(reference, error, fast=None):
+def wake_runs(reference, error, fast=None, partial=None, release=RELEASE):
     time, difference, bits = reference
     run = difference + error(time)
-    run[time < RELEASE] = 0.0
-    fast = np.zeros_like(time) if fast is None else fast
-    return (time, *split(difference), fast), (time, *split(run), np.zeros_like(time)), bits
+    run[time < release] = 0.0
+    low = np.zeros_like(time)
+    fast = low if fast is None else fast
+    partial = low if partial is None else partial
+    pd = np.where(time < release, 1.8, 0.0)
+    return (time, *split(difference), fast, partial), (time, *split(run), low, low, pd), bits
 
 
-def decay(tau, start=0.5):
-    return lambda time: start * SWING * np.exp(-np.clip(time - RELEASE, 0, None) / tau)
+def decay(tau, start=0.5, release=RELEASE):
+    return lambda time: start * SWING * np.exp(-np.clip(time - release, 0, None) / tau)
 
 
 @pytest.mark.parametrize("tau", [150e-9, 300e-9])
 def test_wake_time(wake_reference, tau):
     reference, run, bits = wake_runs(wake_reference, decay(tau))
     settle = tau * math.log(5)
-    wake = measure.wakeup(reference, run, bits, 1.8)["wake_ns"] * 1e-9
+    wake = measure.wakeup(reference, run, bits, 1.8) * 1e-9
     assert settle - BIT < wake <= settle
+
+
+def test_wake_time_from_a_later_release(wake_reference):
+    release = 372.5e-9
+    reference, run, bits = wake_runs(wake_reference, decay(150e-9, release=release), release=release)
+    settle = 150e-9 * math.log(5)
+    wake = measure.wakeup(reference, run, bits, 1.8) * 1e-9
+    assert settle - BIT < wake <= settle
+
+
+def test_wake_release_too_early(wake_reference):
+    reference, run, bits = wake_runs(wake_reference, decay(150e-9, release=100e-9), release=100e-9)
+    with pytest.raises(MeasureError, match="before the operating point"):
+        measure.wakeup(reference, run, bits, 1.8)
+
+
+def test_wake_pd_never_falls(wake_reference):
+    reference, run, bits = wake_runs(wake_reference, decay(150e-9))
+    time, outp, outn, fast, partial, pd = run
+    with pytest.raises(MeasureError, match="fall once"):
+        measure.wakeup(reference, (time, outp, outn, fast, partial, pd * 0 + 1.8), bits, 1.8)
 
 
 def test_wake_with_no_error(wake_reference):
     reference, run, bits = wake_runs(wake_reference, lambda time: 0 * time)
-    assert measure.wakeup(reference, run, bits, 1.8)["wake_ns"] == 0
+    assert measure.wakeup(reference, run, bits, 1.8) == 0
 
 
 def test_wake_that_never_settles(wake_reference):
@@ -296,22 +320,23 @@ def test_wake_settling_too_late(wake_reference):
 
 
 @pytest.mark.parametrize("level, vdd, fails", [(0.5, 1.8, True), (0.15, 1.8, False), (0.15, 1.2, True)])
-def test_wake_fast_in_reference(wake_reference, level, vdd, fails):
+@pytest.mark.parametrize("output", ["fast", "partial"])
+def test_wake_bypass_in_reference(wake_reference, level, vdd, fails, output):
     time = wake_reference[0]
-    fast = np.where((time > 1e-6) & (time < 1.1e-6), level, 0.0)
-    reference, run, bits = wake_runs(wake_reference, decay(150e-9), fast=fast)
+    pulse = np.where((time > 1e-6) & (time < 1.1e-6), level, 0.0)
+    reference, run, bits = wake_runs(wake_reference, decay(150e-9), **{output: pulse})
     if fails:
-        with pytest.raises(MeasureError, match="fast reaches"):
+        with pytest.raises(MeasureError, match=f"{output} reaches"):
             measure.wakeup(reference, run, bits, vdd)
     else:
-        assert measure.wakeup(reference, run, bits, vdd)["wake_ns"] > 0
+        assert measure.wakeup(reference, run, bits, vdd) > 0
 
 
 def test_wake_swapped_reference_outputs(wake_reference):
     reference, run, bits = wake_runs(wake_reference, decay(150e-9))
-    time, outp, outn, fast = reference
+    time, outp, outn, fast, partial = reference
     with pytest.raises(MeasureError):
-        measure.wakeup((time, outn, outp, fast), run, bits, 1.8)
+        measure.wakeup((time, outn, outp, fast, partial), run, bits, 1.8)
 
 
 # command line
@@ -357,15 +382,39 @@ def test_cli_cid(tmp_path, capsys):
     assert figures(out)["shift_pct"] == pytest.approx(6, abs=1e-4)
 
 
+REFERENCE_NAMES = ("time", "v(outp)", "v(outn)", "v(xdut.fast)", "v(xdut.partial)")
+RUN_NAMES = REFERENCE_NAMES + ("v(pd)",)
+
+
+def write_wake(folder, wake_reference, taus):
+    for name, tau in taus.items():
+        reference, run, _ = wake_runs(wake_reference, decay(tau))
+        write_wave(folder / f"wake_{name}.dat", *run, names=RUN_NAMES)
+    write_wave(folder / "wake_ref.dat", *reference, names=REFERENCE_NAMES)
+
+
 def test_cli_wakeup(tmp_path, wake_reference, capsys, monkeypatch):
-    reference, run, _ = wake_runs(wake_reference, decay(150e-9))
-    names = ("time", "v(outp)", "v(outn)", "v(fast)")
-    write_wave(tmp_path / "wake_ref.dat", *reference, names=names)
-    write_wave(tmp_path / "wake_run.dat", *run, names=names)
+    write_wake(tmp_path, wake_reference, {"nominal": 150e-9, "high": 300e-9, "low": 100e-9})
     monkeypatch.setenv("SIGNOFF_VDD", "1.62")
     assert measure.main(["wakeup", str(tmp_path)]) == 0
-    wake = figures(capsys.readouterr().out)["wake_ns"]
-    assert 150 * math.log(5) - 2.5 < wake <= 150 * math.log(5)
+    values = figures(capsys.readouterr().out)
+    assert 150 * math.log(5) - 2.5 < values["wake_nominal_ns"] <= 150 * math.log(5)
+    assert 300 * math.log(5) - 2.5 < values["wake_high_ns"] <= 300 * math.log(5)
+    assert values["wake_ns"] == values["wake_high_ns"]
+
+
+def test_cli_wakeup_needs_every_phase(tmp_path, wake_reference, capsys):
+    write_wake(tmp_path, wake_reference, {"nominal": 150e-9, "high": 300e-9})
+    assert measure.main(["wakeup", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "wake_low.dat" in captured.err
+
+
+def test_cli_wakeup_mismatch(tmp_path, wake_reference, capsys):
+    write_wake(tmp_path, wake_reference, {"nominal": 150e-9})
+    assert measure.main(["wakeup_mismatch", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert set(values) == {"wake_nominal_ns", "wake_ns"}
 
 
 def test_cli_missing_file(tmp_path, capsys):
@@ -403,10 +452,9 @@ def test_cli_garbled_file(tmp_path, capsys):
 
 def test_cli_no_value_prints_nothing(tmp_path, wake_reference, capsys):
     reference, run, _ = wake_runs(wake_reference, lambda time: 0 * time + 0.15 * SWING)
-    names = ("time", "v(outp)", "v(outn)", "v(fast)")
-    write_wave(tmp_path / "wake_ref.dat", *reference, names=names)
-    write_wave(tmp_path / "wake_run.dat", *run, names=names)
-    assert measure.main(["wakeup", str(tmp_path)]) == 1
+    write_wave(tmp_path / "wake_ref.dat", *reference, names=REFERENCE_NAMES)
+    write_wave(tmp_path / "wake_nominal.dat", *run, names=RUN_NAMES)
+    assert measure.main(["wakeup_mismatch", str(tmp_path)]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "last 300 ns" in captured.err
 

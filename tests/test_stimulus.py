@@ -53,6 +53,21 @@ def test_cid_layout():
     assert bits[454:] == sequence
 
 
+def test_average_extremes_at_the_longest_runs():
+    # the seven ones close the period and the first 24 bits hold only five ones
+    bits = stimulus.prbs7(127)
+    high, low = stimulus.average_extremes(bits)
+    assert bits[high - 6:high + 1] == [1] * 7
+    assert sum(bits[low - 20:low + 1]) < 7
+
+
+def test_phase_ends_on_bit_boundaries():
+    for end in stimulus.phase_ends():
+        bits = (end - stimulus.FIRST_BIT) / stimulus.BIT_TIME
+        assert end >= stimulus.PHASE_EARLIEST
+        assert bits == pytest.approx(round(bits))
+
+
 def test_unknown_pattern():
     with pytest.raises(ValueError):
         stimulus.pattern("nokit")
@@ -66,6 +81,9 @@ def test_photocurrent_levels(name):
     assert lines[0].startswith("*") and "python3 -m flume_rx.stimulus" in lines[0]
     assert lines[1] == f".subckt light_{name} k a"
     assert lines[2].startswith("iph k a pwl(")
+    if name == "wake":
+        assert lines[-1].startswith(".param wake_high_end=")
+        lines = lines[:-1]
     assert all(line.startswith("+") for line in lines[3:-2])
     assert lines[-1] == f".ends light_{name}"
 

@@ -1,7 +1,7 @@
-* macro with its sequencer, idle at the start, and a 25 MHz clock with 0.5 ns edges through 100 ohm
+* macro with its sequencer, idle at the start, and a 25 MHz clock with 0.5 ns edges through 100 ohm; the deck sets clock_delay
 .include ../../netlist/flume_rx.spice
 .include ../../build/seq/seq.spice
 .include ../../build/seq/seq_ic.spice
 xdut vdd 0 ina inb outp outn ibias pd clk flume_rx
-vclk clksrc 0 pulse(0 {vdd} 10n 0.5n 0.5n 19.5n 40n)
+vclk clksrc 0 pulse(0 {vdd} {clock_delay} 0.5n 0.5n 19.5n 40n)
 rclk clksrc clk 100

@@ -1,0 +1,67 @@
+Floorplan and matching
+======================
+
+The analog core that sets the receiver's offset and bandwidth is drawn: the TIA, the
+loop's transconductor and the loop filter. Each block is one Magic Tcl script in layout/
+that places the kit's device generators, wires them with explicit paths and vias, labels
+every port on metal in the top cell and writes build/layout/CELL.gds (``make layout``).
+The main amplifier, the buffers and the bias stay schematic with estimated wire loads.
+
+Every bench of the receiver simulates the three drawn blocks extracted together
+(capacitance only), with the top level's estimated wire loads between the blocks. Each
+drawn block also has a configuration of its own in signoff/ with DRC in both decks, LVS
+and one row on the block alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Placement
+     - Own row
+     - Area
+   * - tia
+     - Input row and tail row, each A B B A per finger pair with a dummy at each end;
+       loads side by side between dummy resistors; ina and inb enter at the bottom edge,
+       outa and outb leave at the top toward the main amplifier; one substrate ring
+     - single-input transimpedance at 10 MHz
+     - under the 2,000 µm² budget
+   * - gm
+     - The pair in one n-well tied to its tail, two rows of four groups of eight 18 µm
+       fingers placed p n n p over n p p n, a dummy finger at each row end and dummy rows
+       above and below; the tail (30 fingers of 10 µm) below it in its own well; drains
+       on two symmetric metal2 tracks
+     - differential transconductance
+     - 2,275 µm² (3,000 µm² budget)
+   * - lpf
+     - Two mirrored halves. Each resistor is one generator cell of 100 straight res_high_po
+       segments (0.35 µm by 100 µm) joined on metal1 at alternate ends, with a 3 x 3 array
+       of 29.6 µm MIM units over it; the bypass switches sit beside the field at the taps
+       that leave one and three segments in
+     - pole frequency
+     - 20,776 µm² (2 x 9,000 µm² budget)
+
+The area of each block is the LVS figure of its own configuration. The lpf is 15% over
+its budget because the 3 x 3 MIM array (96.8 µm by 93.6 µm) and the resistor field
+(83.7 µm by 105.3 µm) differ in shape, so the overlay covers about 98.5 µm by 105.5 µm a
+half. The core (tia, gm and lpf) stays under its 0.025 mm² budget.
+
+Matching
+--------
+
+The schematic states each device as the layout draws it (units, fingers and segments),
+so LVS compares one to one and the mismatch samples draw one value a drawn unit. Shorted
+dummies are dropped by LVS. The input-row dummies of the TIA have their gates on vbcg and
+stay in the netlist.
+
+The MIM units are 29.6 µm, not the generator's 30 µm limit, so nine units give 15.97 pF
+a side. Magic's extraction adds about 77 fF between the plates of each unit (metal4 over
+metal3), which lowers the extracted filter pole by about 4% against the schematic.
+
+.. image:: tia_layout.png
+   :width: 20%
+
+.. image:: gm_layout.png
+   :width: 35%
+
+.. image:: lpf_layout.png
+   :width: 40%
