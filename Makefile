@@ -3,6 +3,7 @@
 # make check: layouts, pytest, signoff run on each configuration, pending list
 # make corners: every bench at the locked corners and the crossings, outside CI, into doc/corners.rst
 # make extremes: wake-up at the fastest and slowest bypassed loop, outside CI, into build/extremes
+# make mismatch: wake-up with five mismatch samples at the locked corners, outside CI, into build/mismatch
 
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
@@ -12,6 +13,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ := build/seq
 BENCHES := ac eye cid offset wakeup stab noise pd
 DRAWN := tia gm lpf
+comma := ,
+space := $(empty) $(empty)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LOCKED := tt ss_cold ss_hot ff_hot
 CROSSINGS := ff_1v62_85c_rclow ff_1v62_m40c_rchigh ss_1v98_85c_rclow ss_1v62_m40c_rclow ff_1v98_85c_rchigh
@@ -54,17 +57,17 @@ check: seq layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# four corners at a time, two ngspice runs each; a failed run is recorded, not fatal
-corners: seq stimulus
+# every corner at once, one ngspice run each, so the wake-up decks run side by side; a failed run is recorded, not fatal
+corners: seq stimulus layout
 	rm -rf build/corners
 	mkdir -p build/corners
 	git describe --always --dirty=' with uncommitted changes' > build/corners/commit
 	date +%F >> build/corners/commit
-	$(MAKE) -j 4 $(addprefix build/corners/,$(addsuffix .log,$(LOCKED) $(CROSSINGS)))
+	$(MAKE) -j $(words $(LOCKED) $(CROSSINGS)) $(addprefix build/corners/,$(addsuffix .log,$(LOCKED) $(CROSSINGS)))
 	$(PYTHON) scripts/corners_table.py build/corners doc/corners.rst $(LOCKED) $(CROSSINGS)
 
 build/corners/%.log:
-	signoff sim bench/crossings.toml $(BENCHES) --corner $* -j 2 --out build/corners/$* > $@ 2>&1; \
+	signoff sim bench/crossings.toml $(BENCHES) --corner $* -j 1 --out build/corners/$* > $@ 2>&1; \
 		echo "exit status $$?" >> $@
 
 extremes: seq stimulus layout
@@ -72,10 +75,18 @@ extremes: seq stimulus layout
 	mkdir -p build/extremes
 	git describe --always --dirty=' with uncommitted changes' > build/extremes/commit
 	signoff sim bench/extremes.toml wakeup --corner fastest_bypass,slowest_bypass_plus,slowest_bypass_minus \
-		-j 3 --out build/extremes > build/extremes/wakeup.log 2>&1; echo "exit status $$?" >> build/extremes/wakeup.log
+		-j 3 --out build/extremes/run > build/extremes/wakeup.log 2>&1; echo "exit status $$?" >> build/extremes/wakeup.log
 	cat build/extremes/wakeup.log
+
+mismatch: seq stimulus layout
+	rm -rf build/mismatch
+	mkdir -p build/mismatch
+	git describe --always --dirty=' with uncommitted changes' > build/mismatch/commit
+	signoff sim signoff/flume_rx.toml wakeup_mismatch --corner $(subst $(space),$(comma),$(LOCKED)) --samples 5 \
+		-j 8 --out build/mismatch/run > build/mismatch/wakeup.log 2>&1; echo "exit status $$?" >> build/mismatch/wakeup.log
+	cat build/mismatch/wakeup.log
 
 clean:
 	rm -rf build
 
-.PHONY: all seq layout stimulus eye check corners extremes clean
+.PHONY: all seq layout stimulus eye check corners extremes mismatch clean

@@ -7,10 +7,9 @@ every finding with its failing case, its severity, the fix or the reason for non
 the test or run that covers it now. Where the part that covers a finding is not built,
 the row says so and signoff/pending lists the part.
 
-Figures quoted below come from make corners at commit aa19df1 (doc/corners.rst), which
-ran every bench on the schematic with estimated wire loads at the four locked corners and
-the five crossings. CI's signoff run repeats the locked corners with the same decks and
-seeds.
+Figures of the locked corners are in the README's results table, which names the CI run
+that made it; every bench there simulates the tia, gm and lpf extracted. Figures of the
+crossings come from the runs that doc/corners.rst and doc/wakeup.rst name.
 
 Findings
 --------
@@ -44,10 +43,11 @@ Findings
      - T0 spreads widely over the corners, so one bypass count leaves residue at the
        corner with the slowest bypassed loop and tracks the pattern at the fastest.
      - serious
-     - The bypass count is set from the wake-up runs at every corner. A second, partial
-       bypass step is kept for the case where one step cannot serve both ends.
-     - wakeup row at every corner: 337 ns at tt, 155 ns at ss_cold, 325 ns at ss_hot and
-       517 ns at ff_hot. stab bench: T0 of 7.8, 9.8, 8.9 and 3.9 at the same corners.
+     - Two bypass steps, a deep one that leaves one filter segment in and a partial one
+       that leaves three, with the counts set from the wake-up runs (doc/wakeup.rst).
+     - wakeup, wakeup_average_high, wakeup_average_low and wakeup_mismatch rows at every
+       corner; make extremes at the fastest and slowest bypassed loop. The stab bench
+       prints T0 at every corner.
    * - 4
      - Started from an operating point with pd low, the counter's flops sit at a
        metastable point and fast can hold the reference run's filters bypassed.
@@ -70,14 +70,13 @@ Findings
      - The offset row is the mismatch offset with the photodiode dark. The lit residual is
        printed beside it as offset_lit_mv, to appear in the datasheet as a
        light-dependent baseline shift.
-     - offset bench, both figures. The largest lit offset over 30 samples is 12.7 to
-       13.7 mV at the locked corners. The datasheet is not written yet.
+     - offset bench, both figures at every corner. The datasheet is not written yet.
    * - 7
      - The gm pair's drains add about 120 fF to each TIA input, which lowers the input
        pole and the bandwidth at ss_hot.
      - moderate
      - The budget counts the drains. The bandwidth row keeps its margin.
-     - bandwidth row at every corner: 544 MHz at ss_hot, 536 MHz at the worst crossing.
+     - bandwidth row at every corner, with the drawn gm drains and TIA inputs extracted.
    * - 8
      - With pd low while the supply ramps, the counter starts unknown and ina rises from
        0 to 0.45 V, pulling current through the 10 nF coupling capacitor.
@@ -89,31 +88,35 @@ Findings
        row only because the worst of 30 seeds stays below it. At the crossing ss, 1.62 V,
        -40 °C with low passives (T0 = 4.0) sample 30 gives 5.37 mV.
      - serious
-     - Not mended yet. The main amplifier's input-pair mismatch is to be cut, or T0
-       raised to at least 8 at its weakest, with f_L kept under 50 kHz at its highest.
-     - offset row at every corner (worst 4.06 mV, ff_hot); stab bench's T0 at every
-       corner, 3.7 to 18 over the nine. A 3σ row on the signed offset is not built yet,
-       and the crossing miss is listed in signoff/pending.
+     - Both. The main amplifier's pairs are 0.3 µm long, the TIA's tails and loads have
+       four times the area, and the transconductor's tail is 300 µA, which lifts T0 to
+       about 9 at its weakest while f_L stays near 27 kHz at its highest
+       (doc/failure-offset-crossing.rst).
+     - offset and offset_spread rows (three sigma of the signed offset) at every corner;
+       the offset bench at the crossings; the stab bench's T0 at every corner.
    * - 10
      - The kit's res_high_po is silent in .noise, so the noise figure leaves out every
        poly resistor.
      - moderate
      - Bench-side 4kT/R sources across each poly resistor in the signal path.
-     - Not built yet. The noise bench reports 0.176 µA rms at tt without them (0.150
-       to 0.193 over the nine corners).
+     - noise bench. It prints the figure with and without the added sources, and the
+       poly resistors add about 0.04 µA in quadrature at tt.
    * - 11
      - The wake-up bench releases at one pattern phase with the nominal circuit, so a
        3σ part or a release at the end of the pattern's longest run is never tried.
      - serious
      - Wake-up runs nominal, with at least five mismatch samples, and with the end of
        bypass at the highest and the lowest point of the running average.
-     - Not built yet. The wakeup row covers the nominal circuit at one phase.
+     - wakeup bench (nominal and both phases against one reference) and wakeup_mismatch
+       bench (each sample against its own reference) at every corner, as rows of the
+       project's own beside the wakeup row.
    * - 12
      - The sequencer's SPICE comes from a netlister of the project's own, about 850
        lines, where Yosys's write_spice serves.
      - moderate
      - Yosys's write_spice and a short table of each flop's storage node.
-     - Not built yet. scripts/seq_spice.py still writes the sequencer's netlist.
+     - Not built yet, and listed in signoff/pending. scripts/seq_spice.py still writes
+       the sequencer's netlist.
    * - 13
      - Each lpf resistor carries its own capacitance, so the filter's step response is a
        delayed line and the 100-digit shift is far below a lumped pole's.
@@ -127,20 +130,58 @@ Findings
      - serious
      - Prefer cutting the forward mismatch. Where T0 rises, a deep then a partial bypass
        step.
-     - Not built yet. The recorded make target at the two extreme cases waits for the
-       wake-up runs over phase and mismatch.
+     - make extremes, recorded in doc/wakeup.rst; the wake-up rows at every corner.
    * - 15
      - A larger lpf capacitance with a smaller resistance grows each half past its area
        budget.
      - moderate
      - Keep about 9.9 MΩ and 16 pF, drawn as a 3 x 3 MIM array over about 100 resistor
        segments.
-     - Not built yet. The schematic keeps 9.9 MΩ and 16 pF, with the capacitor still as
-       one device.
+     - lpf's own configuration (DRC, LVS, pole row and area) and doc/floorplan.rst. The
+       half is 15% over its area budget because the MIM array and the resistor field
+       differ in shape. The core stays within its budget.
    * - 16
      - The CI budget is priced at schematic speed, while the extracted lpf and the
        wake-up runs over phase and mismatch multiply the longest job.
      - moderate
      - One shared reference for the nominal and phase runs, one extracted wake-up pair
        timed first, and the near-3σ and crossing cases as recorded make targets.
-     - Not built yet. The crossings already run outside CI as make corners.
+     - One extracted wake-up pair was timed at about 9 minutes of one core, so CI runs two
+       mismatch samples at each locked corner and make mismatch runs five. The crossings
+       and the extreme cases are make targets (make corners, make extremes).
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - Power-down erases the loop's correction of the forward mismatch as well as the
+       average photocurrent, so a 3σ part has about twice the error to remove at
+       release, and a wake-up row without mismatch never sees it.
+     - The bypass counts are set for both errors together, with a deep and a partial
+       step.
+     - wakeup_mismatch row (each sample against its own reference) at every corner; make
+       extremes with a bench-side current at inb standing for a 3σ forward offset of
+       either sign.
+   * - 2
+     - The filters keep the running average of the pattern over the last bypassed time
+       constants, which peaks at the end of the longest runs, and the bench released at
+       one fixed phase.
+     - The release and the clock move so that the bypass ends where the PRBS7 running
+       average is highest or lowest, against the same reference run.
+     - wakeup_average_high and wakeup_average_low rows at every corner.
+   * - 3
+     - The receiver's rows were judged on block schematics, so the drawn core's wiring
+       could lower the bandwidth unseen.
+     - tia, gm and lpf have layout keys in the receiver's configuration, so every bench
+       simulates the three extracted together with the top level's estimated wire loads
+       between them.
+     - transimpedance, bandwidth, eye_height and offset rows at every corner on the
+       extracted core.

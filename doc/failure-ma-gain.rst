@@ -18,3 +18,7 @@ Fix
 The first-stage pair is 16 um and the second-stage pair 12 um. The ac bench then gives
 80.2 dBohm at tt and 74.9 to 83.0 dBohm over the four locked corners (make corners at
 commit aa19df1).
+
+The pairs were later lengthened for matching (32/0.3 in the first stage, 24/0.3 in the
+second), which raised the transimpedance by about 3.5 dB at every corner. The figures
+now in force are in the README's results table.

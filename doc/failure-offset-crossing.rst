@@ -20,8 +20,30 @@ the locked corners only because the worst of 30 seeds stays below it.
 Fix
 ---
 
-Not mended yet, and listed in signoff/pending with its figure. The main amplifier's
-input pairs are to be made longer and wider, paid for from the bandwidth margin (544 MHz
-at ss_hot against 250 MHz), so that three sigma of the signed offset stays within 5 mV at
-every corner and crossing without moving the wake-up. The crossing then runs as a row of
-the project's own configuration.
+The forward mismatch was cut and the loop gain raised, each in the block where it cost
+least. Runs of the offset bench with 200 samples at ff_hot (signoff sim --samples 200 on
+the schematic) showed the terms in turn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Sigma of the signed offset at ff_hot
+   * - first schematic
+     - 2.3 mV
+   * - main amplifier pairs 32/0.3 and 36/0.45
+     - 1.72 mV
+   * - and TIA tails 120/2 and loads of four times the area
+     - 1.42 mV
+   * - main amplifier pairs 32/0.3 and 24/0.3, transconductor tail 300 µA
+     - 1.18 mV
+
+Lengthening the main amplifier's first pair further cost bandwidth quickly (48/0.3 gave
+314 MHz at ss_hot on the schematic), so the loop gain was raised instead of the pair
+growing again. The transconductor's tail went from 200 to 300 µA with the pair widened
+in proportion, which lifts T0 from 3.7 to about 9 at the weakest crossing and to 37 at
+the strongest, where f_L is 27 kHz against the 50 kHz row. With the drawn core the
+crossing ss, 1.62 V, -40 °C with low passives still gave 5.14 mV at sample 21, so the
+TIA's tails (120/2 a side) and loads (5.73 by 32.8 µm) were then given four times their
+area. The higher loop gain spreads the bypassed time constant, so the wake-up runs in
+two bypass steps (doc/wakeup.rst). The offset at every crossing is in doc/corners.rst.

@@ -38,39 +38,52 @@ proc pin {name index layer x1 y1 x2 y2} {
 # device cells
 set input_unit [device sky130_fd_pr__nfet_01v8 {w 8 l 0.15 nf 2 guard 0}]
 set input_dummy [device sky130_fd_pr__nfet_01v8 {w 8 l 0.15 nf 1 guard 0}]
-set tail_unit [device sky130_fd_pr__nfet_01v8 {w 15 l 1 nf 2 guard 0 topc 1 botc 0}]
-set tail_dummy [device sky130_fd_pr__nfet_01v8 {w 15 l 1 nf 1 guard 0 topc 0 botc 1}]
+set tail_unit [device sky130_fd_pr__nfet_01v8 {w 30 l 2 nf 2 guard 0 topc 1 botc 0}]
+set tail_dummy [device sky130_fd_pr__nfet_01v8 {w 30 l 2 nf 1 guard 0 topc 0 botc 1}]
 set hold_switch [device sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1 guard 0 topc 1 botc 0}]
 set off_switch [device sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 1 botc 0}]
-set loads [device sky130_fd_pr__res_high_po_2p85 {w 2.85 l 16.3 nx 4 guard 0}]
+set loads [device sky130_fd_pr__res_high_po_5p73 {w 5.73 l 32.8 nx 2 guard 0}]
+set load_dummy [device sky130_fd_pr__res_high_po_2p85 {w 2.85 l 32.8 nx 1 guard 0}]
 
-set width 20.0
-set height 54.1
+set width 45.4
+set height 42.1
 
-# power-down switches, drains under the input columns
-place $hold_switch mhold 7.72 4.455
-place $off_switch moff 12.28 3.455
+# loads on the left, dummy A B dummy at the generator's 0.48 spacing
+# the dummies are drawn 2.85 wide to fit the area budget, because only their edge facing a load matters
+set load_y 22.3
+set load_a 7.195
+set load_b 13.405
+place $load_dummy rdd1 2.425 $load_y
+place $loads rd 10.3 $load_y
+place $load_dummy rdd2 18.175 $load_y
 
-# tail row, diffusion 6.8 to 21.8, dummy D A B B A D
+# tail row, diffusion 1.3 to 31.3, dummy A B B A dummy on one shared diffusion
+# neighbours share their source strips, all on vss
 # a device with gate contacts on one side only is offset from its origin, so the dummies,
 # contacted below, sit 0.31 lower than the units, contacted above
-place $tail_dummy m3d1 2.795 14.145
-place $tail_unit m3a1 5.29 14.455
-place $tail_unit m3b1 8.43 14.455
-place $tail_unit m3b2 11.57 14.455
-place $tail_unit m3a2 14.71 14.455
-place $tail_dummy m3d2 17.205 14.145
+set tail_a1 25.625
+set tail_b1 30.205
+set tail_b2 34.785
+set tail_a2 39.365
+place $tail_dummy m3d1 22.19 16.145
+place $tail_unit m3a1 $tail_a1 16.455
+place $tail_unit m3b1 $tail_b1 16.455
+place $tail_unit m3b2 $tail_b2 16.455
+place $tail_unit m3a2 $tail_a2 16.455
+place $tail_dummy m3d2 42.8 16.145
 
-# input row, diffusion 23.2 to 31.2, dummy D A B B A D
-place $input_dummy m1d1 6.46 27.2
-place $input_unit m1a1 7.72 27.2
-place $input_unit m1b1 9.24 27.2
-place $input_unit m1b2 10.76 27.2
-place $input_unit m1a2 12.28 27.2
-place $input_dummy m1d2 13.54 27.2
+# input row over the left half of the tails, diffusion 32.7 to 40.7, dummy A B B A dummy
+set xc 27.915
+place $input_dummy m1d1 [expr {$xc - 3.54}] 36.7
+place $input_unit m1a1 [expr {$xc - 2.28}] 36.7
+place $input_unit m1b1 [expr {$xc - 0.76}] 36.7
+place $input_unit m1b2 [expr {$xc + 0.76}] 36.7
+place $input_unit m1a2 [expr {$xc + 2.28}] 36.7
+place $input_dummy m1d2 [expr {$xc + 3.54}] 36.7
 
-# loads with a dummy either side
-place $loads rd 10.0 42.75
+# power-down switches right of the input row
+place $off_switch moff 33.6 34.355
+place $hold_switch mhold 35.0 35.355
 
 # substrate ring
 foreach {x1 y1 x2 y2} [list 0 0 $width 0.5  0 [expr {$height - 0.5}] $width $height \
@@ -87,103 +100,116 @@ foreach {x1 y1 x2 y2} [list 0.165 0.165 [expr {$width - 0.165}] 0.335 \
     rect mcon $x1 $y1 $x2 $y2
 }
 
-# vss bar under the tail row, tail sources and dummies tied down to it
-rect metal1 0.05 6.0 [expr {$width - 0.05}] 6.5
-foreach x {4.0 6.58 7.14 9.72 10.28 12.86 13.42 16.0} {
-    rect metal1 [expr {$x - 0.115}] 6.4 [expr {$x + 0.115}] 6.9
+# a tap column between the loads and the tails keeps the tail row within latch-up reach of the substrate ties
+rect psd 20.1 0.5 20.6 31.3
+rect psc 20.265 0.6 20.435 31.2
+rect locali 20.15 0.05 20.55 31.25
+rect mcon 20.265 0.6 20.435 31.2
+rect metal1 20.15 0.05 20.55 31.25
+
+# tail sources and dummies straight down to the ring
+foreach x {23.335 27.915 32.495 37.075 41.655} {
+    rect metal1 [expr {$x - 0.115}] 0.3 [expr {$x + 0.115}] 1.4
 }
-foreach x {2.795 17.205} {
-    rect metal1 [expr {$x - 0.76}] 6.4 [expr {$x + 0.76}] 6.9
-}
-
-# nb gate bar over the tail row
-rect metal1 4.165 21.96 15.835 22.4
-via1 4.4 22.18
-rect metal2 0 22.02 4.4 22.34
-
-# vbcg gate bars over and under the input row, joined at both ends
-# short gates are contacted above and below in turn, which puts the dummies' gates on vbcg too
-rect metal1 5.3 22.81 14.7 23.04
-rect metal1 5.3 31.36 14.7 31.59
-rect metal1 5.3 22.81 5.7 31.59
-rect metal1 14.3 22.81 14.7 31.59
-via1 5.5 27.2
-rect metal2 0 27.04 5.5 27.36
-
-# input row dummies to the ring
-foreach {x ring} {6.46 0.25 13.54 19.75} {
-    rect metal1 [expr {$x - 0.38}] 24.04 [expr {$x + 0.38}] 24.36
-    via1 $x 24.2
-    via1 $ring 24.2
-    rect metal2 [expr {min($x, $ring)}] 24.04 [expr {max($x, $ring)}] 24.36
-}
-
-# tail drains
-rect metal2 5.13 13.2 14.87 13.4
-rect metal2 5.13 15.2 14.87 15.4
-foreach x {5.29 14.71} { via1 $x 13.3 }
-foreach x {8.43 11.57} { via1 $x 15.3 }
-
-# input row sources and drains; matching tracks span the same width
-rect metal2 7.08 25.1 12.92 25.3
-rect metal2 7.08 26.1 12.92 26.3
-rect metal2 7.56 28.1 12.44 28.3
-rect metal2 7.56 29.1 12.44 29.3
-foreach x {7.24 8.2 11.8 12.76} { via1 $x 25.2 }
-foreach x {8.76 9.72 10.28 11.24} { via1 $x 26.2 }
-foreach x {7.72 12.28} { via1 $x 28.2 }
-foreach x {9.24 10.76} { via1 $x 29.2 }
-
-# switches: ina and inb drains, vhold source, off-switch source to the ring, pd gates
-via1 7.5 4.75
-via2 7.5 4.75
-via1 12.5 4.75
-via2 12.5 4.75
-via1 7.94 3.8
-rect metal2 0 3.64 8.1 3.96
-rect metal1 11.945 0.3 12.175 1.4
-rect metal1 7.575 5.46 12.425 5.78
-via1 10.0 5.62
-rect metal2 0 5.46 10.16 5.78
-
-# input columns, the same length on both sides
-foreach {x track_low track_high} {7.5 13.3 25.2 12.5 15.3 26.2} {
-    rect metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 26.4
-    via2 $x $track_low
-    via2 $x $track_high
-}
-
-# output columns from the drain tracks past the loads to the top edge
-foreach {x track} {8.335 28.2 11.665 29.2} {
-    rect metal3 [expr {$x - 0.15}] 28.0 [expr {$x + 0.15}] $height
-    via2 $x $track
-    via1 $x 33.6
-    via2 $x 33.6
-}
-
-# vdd rail over the load heads
-rect metal2 0 51.3 $width 52.5
-foreach x {8.335 11.665} {
-    rect via1 [expr {$x - 1.15}] 51.43 [expr {$x + 1.15}] 52.37
+foreach x {22.19 42.8} {
+    rect metal1 [expr {$x - 1.26}] 0.3 [expr {$x + 1.26}] 1.4
 }
 
 # dummy loads to the ring
-foreach {x1 x2} {0.05 6.41 13.59 19.95} {
-    rect metal1 $x1 32.58 $x2 34.625
-    rect metal1 $x1 50.875 $x2 52.92
+foreach x {2.425 18.175} {
+    rect metal1 [expr {$x - 1.405}] 0.05 [expr {$x + 1.405}] 3.9
+    rect metal1 [expr {$x - 1.405}] 40.7 [expr {$x + 1.405}] [expr {$height - 0.05}]
 }
 
+# vdd rail over the lower load heads
+rect metal2 0 4.3 [expr {$load_b + 2.85}] 5.5
+foreach x [list $load_a $load_b] {
+    rect via1 [expr {$x - 2.3}] 4.43 [expr {$x + 2.3}] 5.37
+}
+
+# nb gate bar over the tail row, out to the right edge
+rect metal1 [expr {$tail_a1 - 2.125}] 31.46 [expr {$tail_a2 + 2.125}] 31.9
+via1 41.255 31.68
+rect metal2 41.255 31.52 $width 31.84
+
+# tail drains along the bottom of the row; matching tracks span the same width
+rect metal2 $tail_a1 2.115 $tail_a2 2.485
+rect metal2 $tail_a1 3.115 $tail_a2 3.485
+foreach x [list $tail_a1 $tail_a2] { via1 $x 2.3 }
+foreach x [list $tail_b1 $tail_b2] { via1 $x 3.3 }
+
+# ina and inb enter at the bottom edge under the first A and B drains
+rect metal3 [expr {$tail_a1 - 0.15}] 0 [expr {$tail_a1 + 0.15}] 2.3
+via2 $tail_a1 2.3
+rect metal3 [expr {$tail_b1 - 0.15}] 0 [expr {$tail_b1 + 0.15}] 3.3
+via2 $tail_b1 3.3
+
+# those two drain strips carry ina and inb up to the input row
+foreach {x track} [list $tail_a1 35.7 $tail_b1 34.7] {
+    via1 $x 30.8
+    via2 $x 30.8
+    rect metal3 [expr {$x - 0.15}] 30.8 [expr {$x + 0.15}] $track
+    via2 $x $track
+}
+
+# vbcg gate bars over and under the input row, joined at both ends
+# short gates are contacted above and below in turn, which puts the dummies' gates on vbcg too
+rect metal1 [expr {$xc - 4.7}] 32.31 [expr {$xc + 4.7}] 32.54
+rect metal1 [expr {$xc - 4.7}] 40.86 [expr {$xc + 4.7}] 41.09
+rect metal1 [expr {$xc - 4.7}] 32.31 [expr {$xc - 4.3}] 41.09
+rect metal1 [expr {$xc + 4.3}] 32.31 [expr {$xc + 4.7}] 41.09
+via1 [expr {$xc + 4.5}] 40.2
+rect metal2 [expr {$xc + 4.5}] 40.04 $width 40.36
+
+# input row dummies down to the tail sources beside them
+foreach {x source} [list [expr {$xc - 3.54}] 23.335 [expr {$xc + 3.54}] 32.495] {
+    rect metal1 [expr {$x - 0.38}] 33.54 [expr {$x + 0.38}] 33.86
+    via1 $x 33.7
+    via1 $source 30.8
+    rect metal2 [expr {min($x, $source)}] 33.6 [expr {max($x, $source)}] 33.8
+    rect metal2 [expr {$source - 0.1}] 30.8 [expr {$source + 0.1}] 33.8
+}
+
+# input row sources and drains; matching tracks span the same width
+rect metal2 [expr {$xc - 2.92}] 34.515 34.94 34.885
+rect metal2 [expr {$xc - 2.92}] 35.515 34.94 35.885
+rect metal2 $load_a 37.115 [expr {$xc + 2.44}] 37.485
+rect metal2 $load_a 38.115 [expr {$xc + 2.44}] 38.485
+foreach dx {-2.76 -1.8 1.8 2.76} { via1 [expr {$xc + $dx}] 35.7 }
+foreach dx {-1.24 -0.28 0.28 1.24} { via1 [expr {$xc + $dx}] 34.7 }
+foreach dx {-2.28 2.28} { via1 [expr {$xc + $dx}] 37.3 }
+foreach dx {-0.76 0.76} { via1 [expr {$xc + $dx}] 38.3 }
+
+# outputs from the drain tracks onto the upper load heads and up to the top edge
+foreach {x track} [list $load_a 37.3 $load_b 38.3] {
+    via2 $x $track
+    rect metal3 [expr {$x - 0.15}] $track [expr {$x + 0.15}] $height
+    via1 $x 39.7
+    via2 $x 39.7
+}
+
+# switches: drains on the input tracks, off-switch source to the tail sources, pd gates
+via1 34.78 35.7
+via1 33.38 34.7
+via1 35.22 35.2
+rect metal2 35.22 35.04 $width 35.36
+via1 33.82 33.0
+rect metal2 32.495 32.9 33.82 33.1
+rect metal1 33.455 36.36 35.145 36.68
+via1 34.3 36.52
+rect metal2 34.3 36.36 $width 36.68
+
 # pins
-pin vdd 1 metal2 0 51.3 1.0 52.5
+pin vdd 1 metal2 0 4.3 1.0 5.5
 pin vss 2 metal1 0.05 0.05 1.0 0.45
-pin ina 3 metal3 7.35 0 7.65 0.5
-pin inb 4 metal3 12.35 0 12.65 0.5
-pin outa 5 metal3 8.185 [expr {$height - 0.5}] 8.485 $height
-pin outb 6 metal3 11.515 [expr {$height - 0.5}] 11.815 $height
-pin vbcg 7 metal2 0 27.04 0.5 27.36
-pin nb 8 metal2 0 22.02 0.5 22.34
-pin vhold 9 metal2 0 3.64 0.5 3.96
-pin pd 10 metal2 0 5.46 0.5 5.78
+pin ina 3 metal3 [expr {$tail_a1 - 0.15}] 0 [expr {$tail_a1 + 0.15}] 0.5
+pin inb 4 metal3 [expr {$tail_b1 - 0.15}] 0 [expr {$tail_b1 + 0.15}] 0.5
+pin outa 5 metal3 [expr {$load_a - 0.15}] [expr {$height - 0.5}] [expr {$load_a + 0.15}] $height
+pin outb 6 metal3 [expr {$load_b - 0.15}] [expr {$height - 0.5}] [expr {$load_b + 0.15}] $height
+pin vbcg 7 metal2 [expr {$width - 0.5}] 40.04 $width 40.36
+pin nb 8 metal2 [expr {$width - 0.5}] 31.52 $width 31.84
+pin vhold 9 metal2 [expr {$width - 0.5}] 35.04 $width 35.36
+pin pd 10 metal2 [expr {$width - 0.5}] 36.36 $width 36.68
 
 gds write build/layout/tia.gds
 quit -noprompt

@@ -12,16 +12,16 @@ xm1a2 outa vbcg ina vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.64 as=4.96
 xm1d1 vss vbcg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm1d2 vss vbcg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* loads, 2 kohm on w=2.85 for matching
-xrda vdd outa vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xrdb vdd outb vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+* loads, 2 kohm, sized for matching on w=5.73
+xrda vdd outa vss sky130_fd_pr__res_high_po w=5.73 l=32.8
+xrdb vdd outb vss sky130_fd_pr__res_high_po w=5.73 l=32.8
 
-* tails, 15 mirror units (300 uA) at l=1 for output resistance
-* four 15 um fingers per side, so that two 2-finger units per side make a common-centroid ABBA row
-xm3a1 ina nb vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-xm3b1 inb nb vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-xm3b2 inb nb vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-xm3a2 ina nb vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+* tails, 15 mirror units (300 uA), sized for matching at l=2
+* two 2-finger units per side in one common-centroid ABBA row
+xm3a1 ina nb vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16
+xm3b1 inb nb vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16
+xm3b2 inb nb vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16
+xm3a2 ina nb vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16
 
 * the tail row's and the loads' end dummies are tied wholly to vss, so LVS drops them
 

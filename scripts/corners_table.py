@@ -25,8 +25,9 @@ CLOSING = "Not a sign-off."
 EXTRA = [
     ("Loop gain T0 at 1 Hz", "stab", "gain_1hz", None),
     ("Phase margin, normal (deg)", "stab", "pm_normal", None),
-    ("Phase margin, bypassed (deg)", "stab", "pm_bypassed", None),
-    ("Dark offset magnitude, sigma of 30 (mV)", "offset", "offset_mv", "sigma"),
+    ("Phase margin, partial step (deg)", "stab", "pm_partial", None),
+    ("Phase margin, deep step (deg)", "stab", "pm_bypassed", None),
+    ("Dark offset with its sign, sigma of 30 (mV)", "offset", "offset_signed_mv", "sigma"),
     ("Lit offset magnitude, largest of 30 (mV)", "offset", "offset_lit_mv", "most"),
     ("ina held in power-down (V)", "pd", "ina_v", None),
 ]
@@ -156,7 +157,8 @@ def main(folder, page, *names):
         f"commit {commit}; do not edit",
         "",
         f"These figures come from make corners at commit {commit} on {day}. Every bench of "
-        "the receiver ran on the schematic with estimated wire loads, at the locked corners "
+        "the receiver ran with the drawn tia, gm and lpf extracted (capacitance only) and the other "
+        "blocks schematic with estimated wire loads, at the locked corners "
         f"({', '.join(locked)}) and at the crossings of the specification's ranges that CI does not "
         "run. The offset figures are over 30 fixed-seed mismatch samples and every other figure "
         "is from the nominal circuit. A row printed in bold is missed at that corner.",

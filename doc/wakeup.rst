@@ -1,0 +1,58 @@
+Wake-up
+=======
+
+While pd is high the sequencer holds fast and partial high, so both filter capacitors
+discharge to vss through the bypass switches and every wake-up starts from the same
+state. After pd falls and two clock edges of synchronisation, the sequencer counts the
+25 MHz clock and then gates it off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Filter resistance left in
+     - Ends on clock edge after pd falls
+     - Sequencer parameter
+   * - deep (fast and partial high)
+     - one segment, about 100 kΩ
+     - 9 (320 to 360 ns)
+     - DEEP_CYCLES = 8
+   * - partial (partial high)
+     - three segments, about 300 kΩ
+     - 17 (640 to 680 ns)
+     - PARTIAL_CYCLES = 16
+   * - normal
+     - 100 segments, about 10 MΩ
+     -
+     -
+
+At release the loop must remove the uncorrected average photocurrent and the correction
+of the forward mismatch, which power-down erased too. With the resistors bypassed the
+loop settles with R_b C / (1 + T0). T0 spans about 9 to 37 over the corners and
+crossings, so one tap cannot serve both ends: a tap short enough to settle the weakest
+loop lets the strongest one track the pattern, and the capacitors then keep the running
+average of the last bypassed time constants, which decays only with the normal loop.
+The deep step settles the bulk of the error quickly. The partial step triples the time
+constant before release, so the stored pattern deviation at the strongest loop stays
+near 6% of the eye amplitude at the worst phase.
+
+Runs
+----
+
+The wakeup bench compares three releases with one reference run in which pd stays low
+and the sequencer idles (set by .ic): pd released at 200 ns, and pd and the clock moved
+together so that the partial step ends at the end of bit 126 or bit 23 of the PRBS7
+period, where a running average of the pattern (50 bits) is highest and lowest. The
+wakeup_mismatch bench runs one release against a reference with the same mismatch
+sample. Both run with the tia, gm and lpf extracted.
+
+One extracted pair of 2.5 µs transients takes about 9 minutes of one core at tt, so CI
+runs two mismatch samples at each locked corner, and make mismatch runs five.
+
+The two extreme cases run by make extremes. The fastest bypassed loop is ff at 1.62 V
+and -40 °C with high passives (the kit moves res and cap together, so res high with cap
+low, the architecture's harder case, is not a corner signoff can set). The slowest is ff
+at 1.62 V and 85 °C with low passives, with a bench-side current of ±9 µA into inb for a
+3σ forward offset. That current is 15 µA times three sigma of the signed dark offset over
+the mean lit offset at that corner (1.35 mV and 7.2 mV over 30 samples, signoff sim of
+the offset bench at commit 9ed36e1).
