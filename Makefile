@@ -48,14 +48,17 @@ eye: seq
 	signoff sim signoff/flume_rx.toml eye --corner tt
 	$(PYTHON) scripts/plot_eye.py build/signoff/flume_rx.sim.eye/spec/eye/tt/eye.dat build/eye_tt.png
 
+# the configurations run side by side, because the receiver's wake-up decks are the longest job
 check: seq layout
 	$(PYTHON) -m pytest -q
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	$(MAKE) --no-print-directory -j $(words $(CONFIGS)) $(addprefix signoff-,$(notdir $(basename $(CONFIGS))))
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+signoff-%:
+	@mkdir -p build
+	@signoff run signoff/$*.toml > build/signoff-$*.log 2>&1; status=$$?; \
+		echo "signoff run signoff/$*.toml"; cat build/signoff-$*.log; exit $$status
 
 # every corner at once, one ngspice run each, so the wake-up decks run side by side; a failed run is recorded, not fatal
 corners: seq stimulus layout

@@ -18,22 +18,30 @@ rpd pdsrc pd 100
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.fast) v(xdut.partial) v(pd)
+* reset forgets the save list, so it is given before every run, and each plot is dropped once written
 alterparam released=0
 reset
+save v(outp) v(outn) v(xdut.fast) v(xdut.partial) v(pd)
 tran 50p 2.5u
 wrdata wake_ref.dat v(outp) v(outn) v(xdut.fast) v(xdut.partial)
+destroy all
 alterparam released=1
 reset
+save v(outp) v(outn) v(xdut.fast) v(xdut.partial) v(pd)
 tran 50p 2.5u
 wrdata wake_nominal.dat v(outp) v(outn) v(xdut.fast) v(xdut.partial) v(pd)
+destroy all
 alterparam phase=1
 reset
+save v(outp) v(outn) v(xdut.fast) v(xdut.partial) v(pd)
 tran 50p 2.5u
 wrdata wake_high.dat v(outp) v(outn) v(xdut.fast) v(xdut.partial) v(pd)
+destroy all
 alterparam phase=2
 reset
+save v(outp) v(outn) v(xdut.fast) v(xdut.partial) v(pd)
 tran 50p 2.5u
 wrdata wake_low.dat v(outp) v(outn) v(xdut.fast) v(xdut.partial) v(pd)
+destroy all
 .endc
 .end

@@ -16,7 +16,7 @@ Fix
 ---
 
 The top level is split into flume_rx (the core and the sequencer) and flume_rx_core.
-The ac, noise, offset and stab benches instantiate flume_rx_core and pull fast to vss
+The ac, noise, offset and stab benches instantiate flume_rx_core and pull fast and partial to vss
 through 1 kohm, the state of an idle sequencer. The eye, cid, wakeup and pd benches
 run the whole macro with the sequencer's kit cells and set its idle state with .ic,
 which ngspice holds during the transient's operating point.

@@ -56,3 +56,30 @@ at 1.62 V and 85 °C with low passives, with a bench-side current of ±9 µA int
 3σ forward offset. That current is 15 µA times three sigma of the signed dark offset over
 the mean lit offset at that corner (1.35 mV and 7.2 mV over 30 samples, signoff sim of
 the offset bench at commit 9ed36e1).
+
+.. list-table:: make extremes at commit 9ed36e1 (run with its Makefile's output folder mended), wake-up time in ns
+   :header-rows: 1
+
+   * - Case
+     - Released at 200 ns
+     - Average highest
+     - Average lowest
+   * - fastest bypassed loop
+     - 237
+     - 342
+     - 342
+   * - slowest, +9 µA at inb
+     - 350
+     - 402
+     - 462
+   * - slowest, -9 µA at inb
+     - 237
+     - 160
+     - 157
+
+The worst case is the slowest bypassed loop with the forward offset's sign that adds to
+the average photocurrent, released where the pattern's running average is lowest, at
+462 ns against the specification's 1 µs. That run used the TIA with its first tail and
+load sizes, which the next commit gave four times the area. The wake-up figures at the
+locked corners with the present netlist are in the README's results table, and those at
+the crossings in doc/corners.rst.

@@ -1,7 +1,7 @@
 * pseudo-differential common-gate tia
 .subckt tia vdd vss ina inb outa outb vbcg nb vhold pd
 
-* common-gate inputs, 200 uA each, two 2-finger units per side in one ABBA row
+* common-gate inputs, the 300 uA tail less the transconductor's share, two 2-finger units per side in one ABBA row
 * drains on the shared middle strip, because the 2 kohm load makes outa more sensitive than ina
 xm1a1 outa vbcg ina vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.64 as=4.96 pd=16.66 ps=33.24
 xm1b1 outb vbcg inb vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.64 as=4.96 pd=16.66 ps=33.24
