@@ -45,9 +45,9 @@ Findings
      - serious
      - Two bypass steps, a deep one that leaves one filter segment in and a partial one
        that leaves three, with the counts set from the wake-up runs (doc/wakeup.rst).
-     - wakeup, wakeup_average_high, wakeup_average_low and wakeup_mismatch rows at every
-       corner; make extremes at the fastest and slowest bypassed loop. The stab bench
-       prints T0 at every corner.
+     - wakeup, wakeup_average_high and wakeup_average_low rows at every corner, the
+       wakeup_mismatch row at ss_cold and ff_hot, make mismatch and make extremes at the
+       fastest and slowest bypassed loop. The stab bench prints T0 at every corner.
    * - 4
      - Started from an operating point with pd low, the counter's flops sit at a
        metastable point and fast can hold the reference run's filters bypassed.
@@ -90,7 +90,7 @@ Findings
      - serious
      - Both. The main amplifier's pairs are 0.3 µm long, the TIA's tails and loads have
        four times the area, and the transconductor's tail is 300 µA, which lifts T0 to
-       about 9 at its weakest while f_L stays near 27 kHz at its highest
+       8.4 at its weakest while f_L stays under 22 kHz at its highest
        (doc/failure-offset-crossing.rst).
      - offset and offset_spread rows (three sigma of the signed offset) at every corner;
        the offset bench at the crossings; the stab bench's T0 at every corner.
@@ -107,9 +107,10 @@ Findings
      - serious
      - Wake-up runs nominal, with at least five mismatch samples, and with the end of
        bypass at the highest and the lowest point of the running average.
-     - wakeup bench (nominal and both phases against one reference) and wakeup_mismatch
-       bench (each sample against its own reference) at every corner, as rows of the
-       project's own beside the wakeup row.
+     - wakeup bench (nominal and both phases against one reference) at every corner and
+       wakeup_mismatch bench (each sample against its own reference) at ss_cold and ff_hot
+       in CI and at every locked corner by make mismatch, as rows of the project's own
+       beside the wakeup row.
    * - 12
      - The sequencer's SPICE comes from a netlister of the project's own, about 850
        lines, where Yosys's write_spice serves.
@@ -146,8 +147,9 @@ Findings
      - moderate
      - One shared reference for the nominal and phase runs, one extracted wake-up pair
        timed first, and the near-3σ and crossing cases as recorded make targets.
-     - One extracted wake-up pair was timed at about 9 minutes of one core, so CI runs two
-       mismatch samples at each locked corner and make mismatch runs five. The crossings
+     - One extracted wake-up pair was timed at about 11 minutes of one core, so CI runs two
+       mismatch samples at ss_cold and ff_hot and make mismatch runs five at each locked
+       corner. The crossings
        and the extreme cases are make targets (make corners, make extremes).
 
 Cases from a second reading of the plan
@@ -167,8 +169,8 @@ Cases from a second reading of the plan
        release, and a wake-up row without mismatch never sees it.
      - The bypass counts are set for both errors together, with a deep and a partial
        step.
-     - wakeup_mismatch row (each sample against its own reference) at every corner; make
-       extremes with a bench-side current at inb standing for a 3σ forward offset of
+     - wakeup_mismatch row (each sample against its own reference) at ss_cold and ff_hot
+       in CI, make mismatch at every locked corner; make extremes with a bench-side current at inb standing for a 3σ forward offset of
        either sign.
    * - 2
      - The filters keep the running average of the pattern over the last bypassed time

@@ -5,7 +5,7 @@ make corners ran every bench at the five crossings of the specification's ranges
 1.62 V and -40 °C with res_high_po and the MIM capacitors at their low corner, one of the
 30 fixed-seed mismatch samples (sample 30) gave a dark output offset of 5.37 mV against
 the 5 mV row. The next two samples gave 4.79 and 4.68 mV, and every other row held
-at that crossing. The figures and the run are in doc/corners.rst.
+at that crossing. Those figures came from make corners at commit aa19df1.
 
 Cause
 -----
@@ -41,8 +41,9 @@ the schematic) showed the terms in turn:
 Lengthening the main amplifier's first pair further cost bandwidth quickly (48/0.3 gave
 314 MHz at ss_hot on the schematic), so the loop gain was raised instead of the pair
 growing again. The transconductor's tail went from 200 to 300 µA with the pair widened
-in proportion, which lifts T0 from 3.7 to about 9 at the weakest crossing and to 37 at
-the strongest, where f_L is 27 kHz against the 50 kHz row. With the drawn core the
+in proportion, which lifts T0 from 3.7 to 8.4 at the weakest crossing and to 35 at the
+strongest, where f_L is 21.7 kHz against the 50 kHz row (signoff sim of the ac, stab and
+offset benches at the nine corners, at commit 589986c). With the drawn core the
 crossing ss, 1.62 V, -40 °C with low passives still gave 5.14 mV at sample 21, so the
 TIA's tails (120/2 a side) and loads (5.73 by 32.8 µm) were then given four times their
 area. The higher loop gain spreads the bypassed time constant, so the wake-up runs in

@@ -28,7 +28,7 @@ state. After pd falls and two clock edges of synchronisation, the sequencer coun
 
 At release the loop must remove the uncorrected average photocurrent and the correction
 of the forward mismatch, which power-down erased too. With the resistors bypassed the
-loop settles with R_b C / (1 + T0). T0 spans about 9 to 37 over the corners and
+loop settles with R_b C / (1 + T0). T0 spans 8.4 to 35 over the corners and
 crossings, so one tap cannot serve both ends: a tap short enough to settle the weakest
 loop lets the strongest one track the pattern, and the capacitors then keep the running
 average of the last bypassed time constants, which decays only with the normal loop.
@@ -46,8 +46,10 @@ period, where a running average of the pattern (50 bits) is highest and lowest. 
 wakeup_mismatch bench runs one release against a reference with the same mismatch
 sample. Both run with the tia, gm and lpf extracted.
 
-One extracted pair of 2.5 µs transients takes about 9 minutes of one core at tt, so CI
-runs two mismatch samples at each locked corner, and make mismatch runs five.
+One extracted pair of 2.5 µs transients takes about 11 minutes of one core at tt, and the
+wakeup deck's four transients about 22 minutes. CI therefore runs two mismatch samples at
+ss_cold and ff_hot, the locked corners of the highest and the lowest loop gain, and make
+mismatch runs five samples at each locked corner.
 
 The two extreme cases run by make extremes. The fastest bypassed loop is ff at 1.62 V
 and -40 °C with high passives (the kit moves res and cap together, so res high with cap
