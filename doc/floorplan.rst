@@ -20,11 +20,14 @@ and one row on the block alone.
      - Own row
      - Area
    * - tia
-     - Input row and tail row, each A B B A per finger pair with a dummy at each end;
-       loads side by side between dummy resistors; ina and inb enter at the bottom edge,
-       outa and outb leave at the top toward the main amplifier; one substrate ring
+     - Tail row (dummy A B B A dummy, units of 60/2) with the input row (the same
+       pattern, units of 16/0.15) and the power-down switches above it; the loads
+       (5.73 µm by 32.8 µm) side by side in a column beside the tails, between dummy
+       resistors 2.85 µm wide; ina and inb enter at the bottom edge under the tail
+       drains, outa and outb leave at the top toward the main amplifier; a substrate
+       ring and a tap column between the loads and the tails
      - single-input transimpedance at 10 MHz
-     - under the 2,000 µm² budget
+     - 1,933 µm² (2,000 µm² budget)
    * - gm
      - The pair in one n-well tied to its tail, two rows of four groups of eight 18 µm
        fingers placed p n n p over n p p n, a dummy finger at each row end and dummy rows
@@ -40,7 +43,8 @@ and one row on the block alone.
      - pole frequency
      - 20,776 µm² (2 x 9,000 µm² budget)
 
-The area of each block is the LVS figure of its own configuration. The lpf is 15% over
+The area of each block is the figure of its own configuration in CI's run of commit
+6e4dc37. The lpf is 15% over
 its budget because the 3 x 3 MIM array (96.8 µm by 93.6 µm) and the resistor field
 (83.7 µm by 105.3 µm) differ in shape, so the overlay covers about 98.5 µm by 105.5 µm a
 half. The core (tia, gm and lpf) stays under its 0.025 mm² budget.
