@@ -4,6 +4,8 @@
 # make corners: every bench at the locked corners and the crossings, outside CI, into doc/corners.rst
 # make extremes: wake-up at the fastest and slowest bypassed loop, outside CI, into build/extremes
 # make mismatch: wake-up with five mismatch samples at the locked corners, outside CI, into build/mismatch
+# make million: the model bench with its million-bit runs at the locked corners, outside CI, into doc/million.rst
+# make datasheet RUN=build/signoff/flume_rx NAME="CI of <commit>": plots and electrical characteristics into doc/
 
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
@@ -23,15 +25,19 @@ all: seq stimulus eye
 
 seq: $(SEQ)/seq.spice $(SEQ)/seq_ic.spice
 
-$(SEQ)/seq.v: rtl/seq.sv scripts/seq_synth.tcl
+$(SEQ)/seq.spice: rtl/seq.sv scripts/seq_synth.tcl
 	mkdir -p $(SEQ)
 	TMPDIR=/tmp yosys -q -c scripts/seq_synth.tcl
 
-$(SEQ)/seq.spice: $(SEQ)/seq.v scripts/seq_spice.py
-	$(PYTHON) scripts/seq_spice.py $< $@
+# register values once idle, and the clock edge on which partial falls
+$(SEQ)/seq_state.txt: rtl/seq.sv tb/seq_idle_tb.sv
+	mkdir -p $(SEQ)
+	iverilog -g2012 -o $(SEQ)/seq_idle.vvp tb/seq_idle_tb.sv rtl/seq.sv
+	vvp -n $(SEQ)/seq_idle.vvp > $@.part
+	mv $@.part $@
 
-$(SEQ)/seq_ic.spice: $(SEQ)/seq.spice scripts/seq_idle.py
-	$(PYTHON) scripts/seq_idle.py $(SEQ)/seq_state.txt $(SEQ)
+$(SEQ)/seq_ic.spice: $(SEQ)/seq_state.txt $(SEQ)/seq.spice scripts/seq_idle.py
+	$(PYTHON) scripts/seq_idle.py $(SEQ)/seq_state.txt $(SEQ)/seq.spice $@
 
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
@@ -89,7 +95,23 @@ mismatch: seq stimulus layout
 		-j 8 --out build/mismatch/run > build/mismatch/wakeup.log 2>&1; echo "exit status $$?" >> build/mismatch/wakeup.log
 	cat build/mismatch/wakeup.log
 
+million: layout
+	rm -rf build/million
+	mkdir -p build/million
+	git describe --always --dirty=' with uncommitted changes' > build/million/commit
+	date +%F >> build/million/commit
+	signoff sim signoff/flume_rx.toml model --corner $(subst $(space),$(comma),$(LOCKED)) -j 4 \
+		--out build/million/run > build/million/model.log 2>&1; echo "exit status $$?" >> build/million/model.log
+	$(PYTHON) scripts/million_table.py build/million doc/million.rst $(LOCKED)
+
+RUN ?= build/signoff/flume_rx
+
+datasheet:
+	@test -n "$(NAME)" || { echo 'make datasheet: name the run, e.g. NAME="CI of 6e4dc37"' >&2; exit 1; }
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc "$(NAME)"
+	$(PYTHON) scripts/datasheet_table.py $(RUN) doc/characteristics.rst "$(NAME)"
+
 clean:
 	rm -rf build
 
-.PHONY: all seq layout stimulus eye check corners extremes mismatch clean
+.PHONY: all seq layout stimulus eye check corners extremes mismatch million datasheet clean

@@ -38,7 +38,9 @@ Findings
      - serious
      - The second stage has a 1.2 mA tail, and the model is to carry a static limiter
        fitted to a DC sweep of the signal path.
-     - Eye height at ss_cold 406 mV. The model and its compression_pct are not built yet.
+     - model bench at every corner: compression_pct 2.0 to 7.6% and the model's eye within
+       0.21% of the transistors' (signoff sim of the model bench at the four locked
+       corners, tree of a5158f9 with the model added).
    * - 3
      - T0 spreads widely over the corners, so one bypass count leaves residue at the
        corner with the slowest bypassed loop and tracks the pattern at the fastest.
@@ -116,15 +118,17 @@ Findings
        lines, where Yosys's write_spice serves.
      - moderate
      - Yosys's write_spice and a short table of each flop's storage node.
-     - Not built yet, and listed in signoff/pending. scripts/seq_spice.py still writes
-       the sequencer's netlist.
+     - wakeup bench at tt with the Yosys netlist: the same figures as the CI run of
+       6e4dc37 to the bit with the old edge count (note Bypass steps one clock longer
+       than documented).
    * - 13
      - Each lpf resistor carries its own capacitance, so the filter's step response is a
        delayed line and the 100-digit shift is far below a lumped pole's.
      - note
      - None for the circuit. The model must carry the line.
-     - cid bench: shift of 0.05 to 0.14% at every corner and crossing. The model is not
-       built yet.
+     - cid bench: shift of 0.05 to 0.14% at every corner and crossing. The model carries
+       the line as a 24-section ladder and its f_L is within 1.2% of the ac bench's at
+       the four locked corners (the same model run as finding 2).
    * - 14
      - If T0 is lifted to 8 at its weakest, the highest T0 bypasses so fast that the
        filters store about 15% of the eye amplitude at the worst phase.

@@ -15,11 +15,11 @@ state. After pd falls and two clock edges of synchronisation, the sequencer coun
      - Sequencer parameter
    * - deep (fast and partial high)
      - one segment, about 100 kΩ
-     - 9 (320 to 360 ns)
+     - 10 (360 to 400 ns)
      - DEEP_CYCLES = 8
    * - partial (partial high)
      - three segments, about 300 kΩ
-     - 17 (640 to 680 ns)
+     - 18 (680 to 720 ns)
      - PARTIAL_CYCLES = 16
    * - normal
      - 100 segments, about 10 MΩ
@@ -43,6 +43,10 @@ The wakeup bench compares three releases with one reference run in which pd stay
 and the sequencer idles (set by .ic): pd released at 200 ns, and pd and the clock moved
 together so that the partial step ends at the end of bit 126 or bit 23 of the PRBS7
 period, where a running average of the pattern (50 bits) is highest and lowest. The
+phase runs recorded before the sequencer's netlist came from Yosys, make extremes below
+among them, end the partial step one clock (16 bits) after those points, because the
+edge count that placed them was one short (note Bypass steps one clock longer than
+documented). The
 wakeup_mismatch bench runs one release against a reference with the same mismatch
 sample. Both run with the tia, gm and lpf extracted.
 

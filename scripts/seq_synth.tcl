@@ -10,9 +10,13 @@ if {[info exists ::env(PDK)]} {
 } else {
     set pdk sky130A
 }
-set liberty $pdk_root/$pdk/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-if {![file exists $liberty]} {
-    error "liberty not found: $liberty"
+set library $pdk_root/$pdk/libs.ref/sky130_fd_sc_hd
+set liberty $library/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set kit_spice $library/spice/sky130_fd_sc_hd.spice
+foreach path [list $liberty $kit_spice] {
+    if {![file exists $path]} {
+        error "kit file not found: $path"
+    }
 }
 
 file mkdir build/seq
@@ -34,4 +38,51 @@ opt_clean -purge
 check -assert
 select -assert-none t:* t:sky130_fd_sc_hd__* %d
 tee -o build/seq/seq_stat.txt stat -liberty $liberty
-write_verilog -noattr build/seq/seq.v
+
+# blackboxes with the pins of the kit's subcircuits, in the same order, because
+# write_spice lists a cell's pins in the port order of its module
+set kit [open $kit_spice]
+set lines {}
+while {[gets $kit line] >= 0} {
+    if {[string match "+*" $line] && [llength $lines]} {
+        lset lines end "[lindex $lines end] [string range $line 1 end]"
+    } else {
+        lappend lines $line
+    }
+}
+close $kit
+set boxes [open build/seq/kit_cells.v w]
+foreach line $lines {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[lindex $fields 0] eq ".subckt" && [string match "sky130_fd_sc_hd__*" [lindex $fields 1]]} {
+        set pins [lrange $fields 2 end]
+        puts $boxes "module [lindex $fields 1] ([join $pins {, }]);"
+        foreach pin $pins {
+            puts $boxes "  inout $pin;"
+        }
+        puts $boxes "endmodule"
+    }
+}
+close $boxes
+read_verilog -lib -overwrite build/seq/kit_cells.v
+
+# supplies
+yosys cd seq
+add -inout vdd 1
+add -inout vss 1
+tee -q -o build/seq/seq_cells.txt select -list t:sky130_fd_sc_hd__*
+set listing [open build/seq/seq_cells.txt]
+set cells [split [string trim [read $listing]] "\n"]
+close $listing
+foreach cell $cells {
+    regsub {^seq/} $cell {} name
+    connect -port $name VPWR vdd
+    connect -port $name VPB vdd
+    connect -port $name VGND vss
+    connect -port $name VNB vss
+}
+yosys cd ..
+
+# write_spice writes the top module flat, so seq loses its top mark to come out as a subcircuit
+setattr -mod -unset top seq
+write_spice -neg vss -pos vdd build/seq/seq.spice

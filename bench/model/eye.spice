@@ -1,0 +1,24 @@
+flume_rx model eye: the transistors' PRBS7 eye for the model's agreement
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.include ../parts/rig.spice
+.include ../parts/common.spice
+.include ../parts/light_eye.spice
+.include ../../netlist/flume_rx.spice
+
+* analog core with fast and partial at the sequencer's idle level
+xdut vdd 0 ina inb outp outn ibias pd fast partial flume_rx_core
+vfast fast 0 0
+vpartial partial 0 0
+vpdin pd 0 0
+xlight junction inb light_eye
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+tran 50p 960n
+wrdata eye.dat v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,226 @@
+flume-rx photodiode receiver front end
+=======================================
+
+flume-rx is the receiver front end of a 400 Mb/s optical link, an analog hard macro on
+SKY130. It senses both terminals of one photodiode and turns the photocurrent into a
+differential voltage for the next stage. The anode is DC-coupled to inb and the cathode is
+AC-coupled to ina through an external 10 nF capacitor, so the signal enters a
+pseudo-differential common-gate TIA with opposite sign on each side. A two-stage
+resistively loaded main amplifier and nfet source followers drive outp and outn.
+
+An average-photocurrent cancellation loop low-pass filters both outputs and returns a
+differential current to the TIA inputs through a pfet transconductor. The filter is a
+10 MΩ poly line with a 16 pF MIM capacitor on each side, which sets the lower cutoff near
+15 kHz and holds the baseline through runs of 100 identical digits. A power-down pin turns
+every bias line off, and a small sequencer bypasses the filter resistors in two steps for
+a counted number of clock cycles after power-down is released.
+
+Block diagram
+-------------
+
+::
+
+    vpd - 10 kohm -+- cathode - 10 nF - ina --+
+                   |  photodiode              tia - ma - buf -+--- outp, outn --> next stage
+                   +- anode ------------- inb --+   ^           |
+                                                 gm <- lpf <--+
+                                                        ^ fast, partial
+    clk, pd ------------------------------------------- seq
+    ibias, pd --> bias --> every block
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - tia
+     - Common-gate nfet input on each side with 1.93 kΩ poly loads and long-channel tails.
+       In power-down ina is held at its operating level by a replica and inb is pulled
+       to vss.
+   * - ma
+     - Two resistively loaded nfet pairs, tails of 0.8 mA and 1.2 mA.
+   * - buf
+     - nfet source followers of 0.6 mA per side. In power-down a pfet opens each
+       follower's drain and the outputs are pulled to vss.
+   * - lpf
+     - One 100-segment res_high_po line (about 10 MΩ) and a 3 by 3 MIM array (16 pF) on
+       each side, with bypass switches at the taps one and three segments from the output.
+   * - gm
+     - pfet pair in its own well, 272 µA tail, drains into ina and inb.
+   * - bias
+     - nfet and pfet mirrors from ibias, switched off in power-down, and the replica that
+       holds ina.
+   * - seq
+     - Clock gate, a two-flop release synchroniser and a 5-bit counter on
+       sky130_fd_sc_hd cells.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V
+   * - ina
+     - analog input
+     - TIA input, AC-coupled to the photodiode cathode by an external 10 nF capacitor
+   * - inb
+     - analog input
+     - TIA input, DC-coupled to the photodiode anode
+   * - outp, outn
+     - analog output
+     - outp - outn rises with photocurrent
+   * - ibias
+     - analog input
+     - 20 µA reference current into the pin, also in power-down
+   * - pd
+     - digital input
+     - power-down, active high, asynchronous
+   * - clk
+     - digital input
+     - 25 MHz sequencer clock
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - °C
+   * - Reference current into ibias
+     -
+     - 20
+     -
+     - µA
+   * - Clock frequency, 0.5 ns edges
+     -
+     - 25
+     -
+     - MHz
+   * - Photocurrent, on-off keyed at 400 Mb/s
+     - 0
+     - 15 (average)
+     - 30
+     - µA
+
+The characteristics below hold for the photodiode and load of the specification: 20 fF
+with 10 Ω in series and a 100 fF pad per terminal, reverse-biased from 3.3 V through
+10 kΩ, and a next stage made of a pfet_01v8 pair (W/L = 10/0.15) with 50 fF of wiring per
+output.
+
+Electrical characteristics
+--------------------------
+
+.. include:: characteristics.rst
+
+Typical curves
+--------------
+
+.. figure:: zt.png
+
+   Transimpedance against frequency at the four corners
+
+.. figure:: eye_tt.png
+
+   PRBS7 eye at 400 Mb/s, tt
+
+.. figure:: eye_worst.png
+
+   PRBS7 eye at the corner with the smallest opening
+
+Offset and baseline
+-------------------
+
+The offset in the table is the differential output with the photodiode dark, before any
+trim, over 30 fixed-seed mismatch samples at each corner. It is the forward path's
+mismatch divided by 1 + T0, where T0 is the cancellation loop's gain at DC, combined with
+the transconductor's own offset.
+
+With light the loop must also cancel the average photocurrent of 15 µA, and its finite
+gain leaves a residual on the output (the lit output offset in the table). This is a baseline shift
+that depends on the average light level, not an offset of the circuit. The next stage
+sees it as a shift of the decision threshold, and it falls as T0 rises.
+
+Power-down and wake-up
+----------------------
+
+With pd high every bias line is off, the follower drains are open, the outputs are pulled
+to vss, inb is pulled to vss so that the photocurrent has a path and the photodiode stays
+reverse-biased, and ina is held at its operating level by a replica fed from ibias. The
+sequencer holds fast and partial high, so both filter capacitors discharge through the
+bypass switches and every wake-up starts from the same state. Its clock is gated off, so
+the supply current is leakage alone.
+
+When pd falls the bias lines settle within 150 ns. The sequencer synchronises the release
+over two clock edges, then counts 8 and 16 clock cycles and ends the two bypass steps on
+flops, so neither switch gate glitches.
+
+.. list-table:: Bypass steps
+   :header-rows: 1
+
+   * - Step
+     - Filter resistance in circuit
+     - Ends on clock edge after pd falls
+     - At 25 MHz
+   * - deep (fast and partial high)
+     - one segment, about 100 kΩ
+     - 10
+     - 360 to 400 ns
+   * - partial (partial high)
+     - three segments, about 300 kΩ
+     - 18
+     - 680 to 720 ns
+   * - normal
+     - 100 segments, about 10 MΩ
+     -
+     -
+
+After the partial step the sequencer gates its clock off until pd rises again. The
+wake-up time in the table runs from pd falling to the last bit whose eye-centre sample
+differs from a receiver that never powered down by more than 10% of the eye amplitude.
+It is the worst of the nominal circuit, of mismatch samples, and of releases placed where
+the running average of the PRBS7 pattern is highest and lowest, as the Wake-up note's
+Runs section describes.
+
+.. figure:: wakeup.png
+
+   Wake-up at the corner with the longest wake-up time
+
+pd must be high while the supply ramps. The sequencer has no reset of its own, and with pd
+low during the ramp ina would rise from vss to its operating level through the 10 nF
+capacitor and the 10 kΩ bias resistor, with a time constant of 100 µs.
+
+Model and million-bit run
+-------------------------
+
+.. include:: million.rst
+
+Layout
+------
+
+The TIA, the transconductor and the loop filter are drawn in Magic from the kit's device
+generators, as Floorplan and matching describes. The main amplifier, the buffers, the bias and the
+sequencer are not drawn yet.
+
+.. figure:: core_layout.png
+
+   The drawn core: tia, gm and lpf

@@ -1,0 +1,1 @@
+* gm, extracted by Magic

@@ -1,0 +1,1 @@
+* lpf, extracted by Magic

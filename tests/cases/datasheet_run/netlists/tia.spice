@@ -1,0 +1,1 @@
+* tia, extracted by Magic
