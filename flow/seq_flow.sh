@@ -13,7 +13,8 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # stock flow, every output under build/flow
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+# a parent make's -j reaches the flow through MAKEFLAGS and breaks its floorplan step
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         SEQ_ROOT="$root" PDK_ROOT="${PDK_ROOT:-/opt/pdk}" NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
     tail -n 30 "$work/flow.log" >&2
     echo "seq_flow: the flow failed, see $work/flow.log" >&2
