@@ -205,6 +205,45 @@ Runs section describes.
 
    Wake-up at the corner with the longest wake-up time
 
+Sequencer
+~~~~~~~~~
+
+The sequencer is synthesised onto 28 sky130_fd_sc_hd cells (349 µm² of cell area, nine
+reset flops and one latch for the clock gate). Its SPICE netlist comes from Yosys's
+write_spice, and the wake-up bench simulates it at transistor level with the receiver.
+A self-checking Icarus testbench compares it with a reference model of its own over the
+bypass steps, short pd pulses at several clock phases, pd rising during either step, and
+the gated clock, and a reset test counts unknown outputs once pd has been asserted. The
+stock OpenROAD flow places and routes it on its own for sky130hd in a 70 µm by 70 µm
+die.
+
+.. list-table:: Sequencer checks, CI of c33c9b9
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - Failed checks of the testbench
+     - 0
+   * - Unknown outputs after reset
+     - 0
+   * - Setup slack, slow Liberty (ss, 1.60 V, 100 °C), 5% derate
+     - 18.21 ns
+   * - Hold slack, slow Liberty, 5% derate
+     - 0.75 ns
+   * - Setup slack, fast Liberty (ff, 1.95 V, -40 °C), 5% derate
+     - 19.24 ns
+   * - Hold slack, fast Liberty, 5% derate
+     - 0.095 ns
+   * - Routing violations
+     - 0
+
+The worst hold check is the clock gate's AND gate at the fast corner. pd is asynchronous
+and is not timed. Its release reaches the counter only through the two-flop
+synchroniser, and the counter is held cleared until then.
+
+Supply ramp
+~~~~~~~~~~~
+
 pd must be high while the supply ramps. The sequencer has no reset of its own, and with pd
 low during the ramp ina would rise from vss to its operating level through the 10 nF
 capacitor and the 10 kΩ bias resistor, with a time constant of 100 µs.
@@ -212,14 +251,23 @@ capacitor and the 10 kΩ bias resistor, with a time constant of 100 µs.
 Model and million-bit run
 -------------------------
 
+The Python model carries the forward path as one real pole and two pole pairs, the
+cancellation loop with the filter as a 24-section RC line and its bypass taps, a static
+limiter fitted to a DC sweep of the photocurrent from 0 to 30 µA, the lit offset and the
+input-referred noise. Its parameters come from block runs of the receiver at each corner,
+with the drawn core extracted. In the CI run of c33c9b9 its noiseless eye is within
+0.21% of the transistor eye at every locked corner, and its loop gain within 1% of the
+stability bench's.
+
 .. include:: million.rst
 
 Layout
 ------
 
 The TIA, the transconductor and the loop filter are drawn in Magic from the kit's device
-generators, as Floorplan and matching describes. The main amplifier, the buffers, the bias and the
-sequencer are not drawn yet.
+generators, as Floorplan and matching describes. Their areas are 1,933 µm², 2,275 µm²
+and 20,776 µm². The main amplifier, the buffers and the bias are not drawn yet, and the
+sequencer is routed on its own by the stock flow but not yet placed beside the core.
 
 .. figure:: core_layout.png
 
