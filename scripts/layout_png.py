@@ -27,7 +27,7 @@ LAYERS = [
 LABELS = [(68, 5), (69, 5), (70, 5), (71, 5)]
 
 
-def main(gds, picture, size=900):
+def layer_view(gds):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -45,6 +45,11 @@ def main(gds, picture, size=900):
         node.frame_color = colour
         node.dither_pattern = pattern
         view.insert_layer(view.end_layers(), node)
+    return view
+
+
+def main(gds, picture, size=900):
+    view = layer_view(gds)
     for layer, datatype in LABELS:
         node = lay.LayerPropertiesNode()
         node.source = f"{layer}/{datatype}@1"

@@ -31,27 +31,13 @@ RELEASES = {
     "low": "release at the low average",
 }
 
-# KLayout's own Python draws one block at a fixed scale with layout_png's layers and prints the box in um
+# KLayout's own Python draws one block at a fixed scale with layout_png's view and prints the box in um
 DRAW = """
 import sys
-import klayout.lay as lay
 sys.path.insert(0, sys.argv[1])
-from layout_png import LAYERS
+from layout_png import layer_view
 gds, picture, scale = sys.argv[2], sys.argv[3], float(sys.argv[4])
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.load_layout(gds)
-view.clear_layers()
-view.max_hier()
-for layer, datatype, name, colour, pattern in LAYERS:
-    node = lay.LayerPropertiesNode()
-    node.source = f"{layer}/{datatype}@1"
-    node.name = name
-    node.fill_color = colour
-    node.frame_color = colour
-    node.dither_pattern = pattern
-    view.insert_layer(view.end_layers(), node)
+view = layer_view(gds)
 box = view.active_cellview().cell.dbbox()
 view.save_image_with_options(picture, round(box.width() * scale), round(box.height() * scale),
                              0, 0, 0, box, False)
