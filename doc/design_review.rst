@@ -39,8 +39,7 @@ Findings
      - The second stage has a 1.2 mA tail, and the model is to carry a static limiter
        fitted to a DC sweep of the signal path.
      - model bench at every corner: compression_pct 2.0 to 7.6% and the model's eye within
-       0.21% of the transistors' (signoff sim of the model bench at the four locked
-       corners, tree of a5158f9 with the model added).
+       0.21% of the transistors' (CI of c33c9b9).
    * - 3
      - T0 spreads widely over the corners, so one bypass count leaves residue at the
        corner with the slowest bypassed loop and tracks the pattern at the fastest.
@@ -128,7 +127,7 @@ Findings
      - None for the circuit. The model must carry the line.
      - cid bench: shift of 0.05 to 0.14% at every corner and crossing. The model carries
        the line as a 24-section ladder and its f_L is within 1.2% of the ac bench's at
-       the four locked corners (the same model run as finding 2).
+       the four locked corners (CI of c33c9b9).
    * - 14
      - If T0 is lifted to 8 at its weakest, the highest T0 bypasses so fast that the
        filters store about 15% of the eye amplitude at the worst phase.
