@@ -43,12 +43,11 @@ The wakeup bench compares three releases with one reference run in which pd stay
 and the sequencer idles (set by .ic): pd released at 200 ns, and pd and the clock moved
 together so that the partial step ends at the end of bit 126 or bit 23 of the PRBS7
 period, where a running average of the pattern (50 bits) is highest and lowest. The
-phase runs recorded before the sequencer's netlist came from Yosys, make extremes below
-among them, end the partial step one clock (16 bits) after those points, because the
-edge count that placed them was one short (note Bypass steps one clock longer than
-documented). The
-wakeup_mismatch bench runs one release against a reference with the same mismatch
-sample. Both run with the tia, gm and lpf extracted.
+phase runs recorded before the sequencer's netlist came from Yosys ended the partial
+step one clock (16 bits) after those points, because the edge count that placed them
+was one short (note Bypass steps one clock longer than documented). The wakeup_mismatch
+bench runs one release against a reference with the same mismatch sample. Both run with
+the tia, gm and lpf extracted.
 
 One extracted pair of 2.5 µs transients takes about 11 minutes of one core at tt, and the
 wakeup deck's four transients about 22 minutes. CI therefore runs two mismatch samples at
@@ -82,7 +81,7 @@ at 1.62 V and 85 °C with low passives, with a bench-side current of ±9 µA int
 the mean lit offset at that corner (1.35 mV and 7.2 mV over 30 samples, signoff sim of
 the offset bench at commit 9ed36e1).
 
-.. list-table:: make extremes at commit 9ed36e1 (run with its Makefile's output folder mended), wake-up time in ns
+.. list-table:: make extremes at commit c33c9b9 (only the datasheet's text uncommitted), wake-up time in ns
    :header-rows: 1
 
    * - Case
@@ -90,21 +89,23 @@ the offset bench at commit 9ed36e1).
      - Average highest
      - Average lowest
    * - fastest bypassed loop
-     - 237
-     - 342
-     - 342
+     - 242
+     - 390
+     - 217
    * - slowest, +9 µA at inb
-     - 350
-     - 402
-     - 462
+     - 370
+     - 365
+     - 522
    * - slowest, -9 µA at inb
-     - 237
-     - 160
-     - 157
+     - 215
+     - 212
+     - 217
 
 The worst case is the slowest bypassed loop with the forward offset's sign that adds to
 the average photocurrent, released where the pattern's running average is lowest, at
-462 ns against the specification's 1 µs. That run used the TIA with its first tail and
-load sizes, which the next commit gave four times the area. The wake-up figures at the
+522 ns against the specification's 1 µs. This run places the end of the partial step
+where intended (clock edge 18) and uses the TIA with its tails and loads at four times
+the first area. The earlier run at commit 9ed36e1, with the first TIA and the partial
+step ending one clock late, gave 462 ns in the same case. The wake-up figures at the
 locked corners with the present netlist are in the README's results table, and those at
-the crossings in doc/corners.rst.
+the crossings in Figures at the corners and crossings.
