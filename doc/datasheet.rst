@@ -10,8 +10,8 @@ resistively loaded main amplifier and nfet source followers drive outp and outn.
 
 An average-photocurrent cancellation loop low-pass filters both outputs and returns a
 differential current to the TIA inputs through a pfet transconductor. The filter is a
-10 MΩ poly line with a 16 pF MIM capacitor on each side, which sets the lower cutoff near
-15 kHz and holds the baseline through runs of 100 identical digits. A power-down pin turns
+10 MΩ poly line with a 16 pF MIM capacitor on each side, which sets the lower cutoff between
+11 and 15 kHz and holds the baseline through runs of 100 identical digits. A power-down pin turns
 every bias line off, and a small sequencer bypasses the filter resistors in two steps for
 a counted number of clock cycles after power-down is released.
 
@@ -139,6 +139,11 @@ Typical curves
 
    Transimpedance against frequency at the four corners
 
+The transimpedance rises 2.6 to 6.7% above its 10 MHz value between 100 and 160 kHz
+(ac bench, CI of c33c9b9). The peak comes from the delay of the filter line, which
+turns the loop's correction late. The baseline shift after 100 identical digits stays
+under 0.16% of the eye amplitude in the same run.
+
 .. figure:: eye_tt.png
 
    PRBS7 eye at 400 Mb/s, tt
@@ -170,7 +175,7 @@ sequencer holds fast and partial high, so both filter capacitors discharge throu
 bypass switches and every wake-up starts from the same state. Its clock is gated off, so
 the supply current is leakage alone.
 
-When pd falls the bias lines settle within 150 ns. The sequencer synchronises the release
+When pd falls the sequencer synchronises the release
 over two clock edges, then counts 8 and 16 clock cycles and ends the two bypass steps on
 flops, so neither switch gate glitches.
 
