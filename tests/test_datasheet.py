@@ -169,32 +169,17 @@ def test_missing_run_log(copy, tmp_path):
     assert not page.exists()
 
 
-def test_garbled_value(copy, tmp_path):
-    edit(copy / "spec/ac/tt/post.log", "zt_dbohm = 80.25", "zt_dbohm = 8O.25")
+@pytest.mark.parametrize("log, old, new, message", [
+    ("spec/ac/tt/post.log", "zt_dbohm = 80.25", "zt_dbohm = 8O.25", "not a number"),
+    ("spec/stab/tt/run.log", "pm_partial = 9.7500000000e+01", "pm_partial = 9.75 e+01", "unparsed"),
+    ("spec/ac/ff_hot/post.log", "f_low_khz = 10.25\n", "", "no f_low_khz"),
+    ("spec/eye/tt/post.log", "delay_ns = 2.5", "delay_ns = 2.5\neye_height_mv = 390.5", "more than once"),
+], ids=["garbled value", "cut figure line", "missing figure", "figure printed twice"])
+def test_bad_log(copy, tmp_path, log, old, new, message):
+    edit(copy / log, old, new)
     result, _ = make(copy, tmp_path)
     assert result.returncode == 1
-    assert "not a number" in result.stderr
-
-
-def test_cut_figure_line(copy, tmp_path):
-    edit(copy / "spec/stab/tt/run.log", "pm_partial = 9.7500000000e+01", "pm_partial = 9.75 e+01")
-    result, _ = make(copy, tmp_path)
-    assert result.returncode == 1
-    assert "unparsed" in result.stderr
-
-
-def test_missing_figure(copy, tmp_path):
-    edit(copy / "spec/ac/ff_hot/post.log", "f_low_khz = 10.25\n", "")
-    result, _ = make(copy, tmp_path)
-    assert result.returncode == 1
-    assert "no f_low_khz" in result.stderr
-
-
-def test_figure_printed_twice(copy, tmp_path):
-    edit(copy / "spec/eye/tt/post.log", "delay_ns = 2.5", "delay_ns = 2.5\neye_height_mv = 390.5")
-    result, _ = make(copy, tmp_path)
-    assert result.returncode == 1
-    assert "more than once" in result.stderr
+    assert message in result.stderr
 
 
 def test_missing_bench(copy, tmp_path):
