@@ -9,10 +9,10 @@ flume_rx stab: cancellation loop gain, broken at the gm input
 .include ../netlist/gm.spice
 
 * the receiver's blocks, wired as in the top level but for the injection sources
-xbias vdd 0 ibias pd nb pb vbcg vhold bias
-xtia vdd 0 ina inb tiaa tiab vbcg nb vhold pd tia
+xbias vdd 0 ibias pd nb nbs nbt pb vbcg vhold bias
+xtia vdd 0 ina inb tiaa tiab vbcg nbt vhold pd tia
 xma vdd 0 tiab tiaa map man nb ma
-xbuf vdd 0 map man outp outn nb pd buf
+xbuf vdd 0 map man outp outn nbs pd buf
 xlpf 0 outp outn filtp filtn fast partial lpf
 xgm vdd 0 gatep gaten ina inb pb gm
 cwtiaa tiaa 0 20f

@@ -1,17 +1,17 @@
 * nfet source-follower output buffer
-.subckt buf vdd vss inp inn outp outn nb pd
+.subckt buf vdd vss inp inn outp outn nbs pd
 
 * followers, 600 uA each, narrow for a large vgs that keeps outp and outn inside the gm pair range
-xmfp dp inp outp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=28.32 ps=28.32
-xmfn dn inn outn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=28.32 ps=28.32
+xmfp dp inp outp vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=4 ad=4.35 as=4.35 pd=19.32 ps=19.32
+xmfn dn inn outn vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=4 ad=4.35 as=4.35 pd=19.32 ps=19.32
 
 * drain switches open in power-down, so the followers draw nothing against the pull-downs
 xmsp dp pd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=28.32 ps=28.32
 xmsn dn pd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=28.32 ps=28.32
 
-* sinks, 30 mirror units
-xmkp outp nb vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=34.8 as=34.8 pd=138.96 ps=138.96
-xmkn outn nb vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=34.8 as=34.8 pd=138.96 ps=138.96
+* sinks, 30 mirror units, short and wide for headroom on the eye's low excursions at ss_hot
+xmkp outp nbs vss vss sky130_fd_pr__nfet_01v8 w=480 l=0.5 nf=48 ad=69.6 as=69.6 pd=495.84 ps=495.84
+xmkn outn nbs vss vss sky130_fd_pr__nfet_01v8 w=480 l=0.5 nf=48 ad=69.6 as=69.6 pd=495.84 ps=495.84
 
 * power-down pull-downs
 xmop outp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

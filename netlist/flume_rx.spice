@@ -8,10 +8,10 @@ cwpartial partial vss 10f
 
 * analog core; small-signal benches drive fast themselves, because an operating point cannot hold the flops' idle state
 .subckt flume_rx_core vdd vss ina inb outp outn ibias pd fast partial
-xbias vdd vss ibias pd nb pb vbcg vhold bias
-xtia vdd vss ina inb tiaa tiab vbcg nb vhold pd tia
+xbias vdd vss ibias pd nb nbs nbt pb vbcg vhold bias
+xtia vdd vss ina inb tiaa tiab vbcg nbt vhold pd tia
 xma vdd vss tiab tiaa map man nb ma
-xbuf vdd vss map man outp outn nb pd buf
+xbuf vdd vss map man outp outn nbs pd buf
 xlpf vss outp outn filtp filtn fast partial lpf
 xgm vdd vss filtp filtn ina inb pb gm
 

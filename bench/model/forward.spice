@@ -5,10 +5,10 @@ flume_rx model forward: open-loop transimpedance, limiter sweep and loop transco
 .include ../parts/common.spice
 
 * the receiver's blocks, wired as in the top level but for the loop break and the sense sources
-xbias vdd 0 ibias pd nb pb vbcg vhold bias
-xtia vdd 0 ina inb tiaa tiab vbcg nb vhold pd tia
+xbias vdd 0 ibias pd nb nbs nbt pb vbcg vhold bias
+xtia vdd 0 ina inb tiaa tiab vbcg nbt vhold pd tia
 xma vdd 0 tiab tiaa map man nb ma
-xbuf vdd 0 map man outp outn nb pd buf
+xbuf vdd 0 map man outp outn nbs pd buf
 xlpf 0 outp outn filtp filtn fast partial lpf
 xgm vdd 0 gatep gaten returna returnb pb gm
 vreturna returna ina 0

@@ -2,7 +2,8 @@
 vdd vdd 0 {vdd}
 vnext rail 0 {vdd}
 vref refrail 0 {vdd}
-iref refrail ibias 20u
+xref refrail refout ref_mirror
+vpin refout ibias 0
 
 * photodiode biased from vpd through 10 kohm, cathode coupled by 10 nF
 vbias vpdrail 0 {vpd}

@@ -16,3 +16,10 @@ rdn dn 0 2k
 cwp inp 0 50f
 cwn inn 0 50f
 .ends next_stage
+
+* bench reference, a pfet mirror on its own rail; it holds 20 uA while the pin stays about 0.2 V below the rail
+.subckt ref_mirror rail out
+iset gate 0 20u
+xmdiode gate gate rail rail sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=11.6 pd=42.9 ps=85.8
+xmout out gate rail rail sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=11.6 pd=42.9 ps=85.8
+.ends ref_mirror
