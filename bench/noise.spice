@@ -72,10 +72,17 @@ alter rnfiltern = $&r_filter
 ac lin 1 10meg 10meg
 let zt_10meg = mag(v(outp)-v(outn))
 print zt_10meg
-noise v(outp,outn) iph dec 20 10k 400meg
+
+* A summary at every point gives each device's integrated noise, which the post script sorts
+* into groups. Its loads_est group is the added sources, estimated as above, and kit_poly is
+* whatever the kit's own poly resistors give, so it reads zero only while the kit is silent.
+noise v(outp,outn) iph dec 20 10k 400meg 1
 setplot noise2
 let in_rms_ua = onoise_total/ac1.zt_10meg*1e6
 print onoise_total in_rms_ua
+let zt_10meg = ac1.zt_10meg
+set filetype=ascii
+write noise_split.raw
 
 * again with the added sources open, to show what the poly resistors add
 alter rntiaa = 1e15

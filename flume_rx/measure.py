@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import stimulus
+from . import noise, stimulus
 from .stimulus import BIT_TIME, FIRST_BIT, RUN_LENGTH
 from .waves import WaveError, read
 
@@ -254,10 +254,15 @@ def measure_wakeup(folder, runs=WAKE_RUNS):
     return figures
 
 
+def measure_noise(folder):
+    return noise.measure(folder)
+
+
 BENCHES = {
     "eye": measure_eye,
     "cid": measure_cid,
     "ac": measure_ac,
+    "noise": measure_noise,
     "wakeup": measure_wakeup,
     "wakeup_mismatch": lambda folder: measure_wakeup(folder, runs=("nominal",)),
 }
@@ -276,7 +281,7 @@ def main(argv):
 
     try:
         figures = BENCHES[bench](Path(folder))
-    except (WaveError, MeasureError) as error:
+    except (WaveError, MeasureError, noise.NoiseError) as error:
         print(f"measure {bench}: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,27 @@
+* noise split case, a cut-down noise bench
+.include cells.spice
+.subckt flume_rx_core vdd vss ina inb outp outn ibias pd fast partial
+xbias vdd vss ibias pd nb pb vbcg vhold bias
+xtia vdd vss ina inb tiaa tiab vbcg nb vhold pd tia
+xma vdd vss tiab tiaa map man nb ma
+xbuf vdd vss map man outp outn nb pd buf
+xlpf vss outp outn filtp filtn fast partial lpf
+xgm vdd vss filtp filtn ina inb pb gm
+cwtiaa tiaa vss 20f
+.ends flume_rx_core
+xdut vdd 0 ina inb outp outn ibias pd fast partial flume_rx_core
+rbias vpdrail cathode 10k
+xpd cathode inb junction photodiode
+rntiaa ntiaa 0 1k
+rntiab ntiab 0 1k
+rnfirstp nfirstp 0 1k
+rnfirstn nfirstn 0 1k
+rnsecondp nsecondp 0 1k
+rnsecondn nsecondn 0 1k
+rnfilterp nfilterp 0 1k
+rnfiltern nfiltern 0 1k
+.control
+alter rntiaa = $&r_tia
+noise v(outp,outn) iph dec 20 10k 400meg 1
+.endc
+.end
