@@ -5,12 +5,8 @@ from pathlib import Path
 DUT = "xdut"
 TOLERANCE = 0.01
 
-# the deck's 4kT/R copies of the poly resistors, estimated from kit replicas
-LOAD_SOURCES = ("rntiaa", "rntiab", "rnfirstp", "rnfirstn",
-                "rnsecondp", "rnsecondn", "rnfilterp", "rnfiltern")
-
 GROUPS = ("tia_input", "tia_tail", "gm", "ma_pair", "ma_tail", "buf", "buf_sink",
-          "bias", "loads_est", "kit_poly", "rest")
+          "bias", "poly", "rest")
 
 # ngspice names a generator after its device, with a dot for a MOS and an underscore for a resistor
 GENERATORS = {
@@ -166,24 +162,24 @@ def block_group(cell, nodes, model):
             return "tia_input"
         if gate == "nb":
             return "tia_tail"
-        return "kit_poly" if device == "res" else "rest"
+        return "poly" if device == "res" else "rest"
     if cell == "gm":
         return "gm"
     if cell == "ma":
         if device == "res":
-            return "kit_poly"
+            return "poly"
         return "ma_tail" if gate == "nb" else "ma_pair"
     if cell == "buf":
         return "buf_sink" if gate == "nb" else "buf"
     if cell == "bias":
         return "bias"
     if cell == "lpf":
-        return "kit_poly" if device == "res" else "rest"
+        return "poly" if device == "res" else "rest"
     return "rest"
 
 
 def classify(totals, cells):
-    """Group of every noisy device: bench-side loads and the rest at the top, the core by block."""
+    """Group of every noisy device: the core's by block, and the rest at the top."""
     top = cells[None]
     if DUT not in top:
         raise NoiseError(f"no instance {DUT} at the top level")
@@ -191,15 +187,11 @@ def classify(totals, cells):
     if core is None:
         raise NoiseError(f"no subcircuit {top[DUT][1]} for {DUT}")
 
-    missing = [name for name in LOAD_SOURCES if name not in totals]
-    if missing:
-        raise NoiseError(f"no noise from the bench-side sources {', '.join(missing)}")
-
     groups = {}
     for name in totals:
         path = name[2:].split(".") if re.match(r"[a-z]\.", name) else [name]
         if path[0] != DUT:
-            groups[name] = "loads_est" if name in LOAD_SOURCES else "rest"
+            groups[name] = "rest"
             continue
         if len(path) < 3 or path[1] not in core:
             groups[name] = "rest"
@@ -228,9 +220,12 @@ def split(plot, cells):
     for name, value in totals.items():
         power[groups[name]] += value ** 2
 
-    figures = {f"in_rms_{group}_ua": math.sqrt(power[group]) / transimpedance * 1e6
-               for group in GROUPS}
-    figures["in_rms_groups_ua"] = math.sqrt(sum(power.values())) / transimpedance * 1e6
+    def rms(*groups):
+        return math.sqrt(sum(power[group] for group in groups)) / transimpedance * 1e6
+
+    figures = {"in_rms_transistors_ua": rms(*(group for group in GROUPS if group != "poly"))}
+    figures.update({f"in_rms_{group}_ua": rms(group) for group in GROUPS})
+    figures["in_rms_groups_ua"] = rms(*GROUPS)
     return figures
 
 

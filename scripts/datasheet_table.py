@@ -92,7 +92,7 @@ ROWS = [
     Row("noise", "in_rms_ua", "Input-referred noise", "10 kHz to 400 MHz, .noise", "uA rms"),
     Row("noise", "in_rms_transistors_ua", "Input-referred noise of the transistors", "10 kHz to 400 MHz, .noise",
         "uA rms"),
-    Row("noise", "in_rms_poly_ua", "Input-referred noise of the poly resistors", "10 kHz to 400 MHz, bench-side",
+    Row("noise", "in_rms_poly_ua", "Input-referred noise of the poly resistors", "10 kHz to 400 MHz, .noise",
         "uA rms"),
     Row("noise", "onoise_total", "Output noise", "10 kHz to 400 MHz, .noise", "mV rms", scale=1e3),
 

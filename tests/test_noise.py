@@ -21,11 +21,11 @@ SPLIT = {
     "buf": 0.005,
     "buf_sink": 0.004,
     "bias": 0.03,
-    "loads_est": 0.05,
-    "kit_poly": 0.01,
+    "poly": 0.01,
     "rest": 0.013,
 }
 TOTAL = math.sqrt(sum(value ** 2 for value in SPLIT.values()))
+TRANSISTORS = math.sqrt(TOTAL ** 2 - SPLIT["poly"] ** 2)
 
 
 @pytest.fixture
@@ -45,6 +45,7 @@ def test_known_split():
     figures = noise.measure(CASE)
     for group, value in SPLIT.items():
         assert figures[f"in_rms_{group}_ua"] == pytest.approx(value, rel=1e-9), group
+    assert figures["in_rms_transistors_ua"] == pytest.approx(TRANSISTORS, rel=1e-9)
     assert figures["in_rms_groups_ua"] == pytest.approx(TOTAL, rel=1e-9)
 
 
@@ -59,14 +60,24 @@ def test_groups_follow_terminals_not_names(run):
     assert figures["in_rms_groups_ua"] == pytest.approx(TOTAL, rel=1e-9)
 
 
+def test_poly_is_the_kit_resistors(run):
+    # the tia's load becomes a transistor, so its noise leaves the poly group
+    edit(run / "cells.spice", "X2 outa vdd vss sky130_fd_pr__res_high_po_5p73 l=32.8",
+         "X2 outa vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1")
+    figures = noise.measure(run)
+    assert figures["in_rms_poly_ua"] == pytest.approx(0.008, rel=1e-9)
+    assert figures["in_rms_rest_ua"] == pytest.approx(math.hypot(0.013, 0.006), rel=1e-9)
+    assert figures["in_rms_transistors_ua"] == pytest.approx(math.hypot(TRANSISTORS, 0.006), rel=1e-9)
+
+
 def test_split_must_close(run):
-    edit(run / "noise_split.raw", "1.533329710140647e-01", "1.500000000000000e-01")
+    edit(run / "noise_split.raw", "1.449517160988444e-01", "1.420000000000000e-01")
     with pytest.raises(NoiseError, match="apart"):
         noise.measure(run)
 
 
 def test_split_within_one_percent(run):
-    edit(run / "noise_split.raw", "1.533329710140647e-01", "1.520000000000000e-01")
+    edit(run / "noise_split.raw", "1.449517160988444e-01", "1.440000000000000e-01")
     assert noise.measure(run)["in_rms_groups_ua"] == pytest.approx(TOTAL, rel=1e-9)
 
 
@@ -80,7 +91,7 @@ def test_missing_file(run, name):
 @pytest.mark.parametrize("old, new, message", [
     ("\t4.000000000000000e-04\n", "\tfour\n", "garbled"),
     ("\t4.000000000000000e-04\n", "\tnan\n", "garbled"),
-    ("No. Variables: 35", "No. Variables: 36", "cut short"),
+    ("No. Variables: 27", "No. Variables: 28", "cut short"),
     ("Flags: real", "Flags: complex", "one real point"),
     ("\t5\tv(", "\t7\tv(", "garbled"),
     ("i(inoise_total)", "v(onoise_total)", "repeats"),
@@ -122,12 +133,6 @@ def test_unknown_tia_device(run):
         noise.measure(run)
 
 
-def test_missing_bench_source(run):
-    edit(run / "noise_split.raw", "v(onoise_total_rnfiltern)", "v(onoise_total_rfiltern)")
-    with pytest.raises(NoiseError, match="rnfiltern"):
-        noise.measure(run)
-
-
 def test_no_dut(run):
     edit(run / "run.sp", "xdut vdd", "xcore vdd")
     with pytest.raises(NoiseError, match="no instance xdut"):
@@ -139,6 +144,8 @@ def test_command_line(run):
     result = subprocess.run(command, capture_output=True, text=True, check=True)
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(printed["in_rms_tia_tail_ua"]) == pytest.approx(0.12, rel=1e-5)
+    assert float(printed["in_rms_poly_ua"]) == pytest.approx(0.01, rel=1e-5)
+    assert float(printed["in_rms_transistors_ua"]) == pytest.approx(TRANSISTORS, rel=1e-5)
     assert float(printed["in_rms_groups_ua"]) == pytest.approx(TOTAL, rel=1e-5)
 
     edit(run / "noise_split.raw", "\t4.000000000000000e-04\n", "\tfour\n")

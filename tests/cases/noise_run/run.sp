@@ -12,16 +12,7 @@ cwtiaa tiaa vss 20f
 xdut vdd 0 ina inb outp outn ibias pd fast partial flume_rx_core
 rbias vpdrail cathode 10k
 xpd cathode inb junction photodiode
-rntiaa ntiaa 0 1k
-rntiab ntiab 0 1k
-rnfirstp nfirstp 0 1k
-rnfirstn nfirstn 0 1k
-rnsecondp nsecondp 0 1k
-rnsecondn nsecondn 0 1k
-rnfilterp nfilterp 0 1k
-rnfiltern nfiltern 0 1k
 .control
-alter rntiaa = $&r_tia
 noise v(outp,outn) iph dec 20 10k 400meg 1
 .endc
 .end
