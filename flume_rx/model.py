@@ -2,7 +2,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import measure, stimulus
+from . import measure, spice, stimulus
 from .measure import MeasureError
 from .waves import WaveError, read
 
@@ -478,43 +477,11 @@ def fit(folder):
 
 # running the decks
 
-ERROR_LINE = re.compile(
-    r"^\s*(?:error\b|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|.*no such vector"
-    r"|warning from checkvalid|.*cannot alter).*$", re.IGNORECASE | re.MULTILINE)
-
-
-def prepare(name, folder):
-    source = DECKS / f"{name}.spice"
-    if not source.is_file():
-        raise ModelError(f"{source}: no deck")
-    lines = []
-    for line in source.read_text().splitlines():
-        match = re.match(r'^(\.include\s+)"?([^"\s]+)"?\s*$', line, re.IGNORECASE)
-        if match:
-            path = os.path.expandvars(match.group(2))
-            if "$" in path:
-                raise ModelError(f"{source}: {match.group(2)} is not set")
-            path = Path(path) if Path(path).is_absolute() else (source.parent / path).resolve()
-            if not path.is_file():
-                raise ModelError(f"{source}: no file {path}")
-            line = f'{match.group(1)}"{path}"'
-        lines.append(line)
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
-
-
 def simulate(name, folder):
-    deck = prepare(name, folder)
-    log = Path(folder) / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    bad = ERROR_LINE.search(text)
-    if status != 0 or bad:
-        reason = bad.group(0).strip() if bad else f"exit status {status}"
-        raise ModelError(f"ngspice {deck.name}: {reason} (see {log})")
+    try:
+        spice.simulate(spice.prepare(DECKS / f"{name}.spice", Path(folder) / f"{name}.sp"))
+    except spice.RunError as error:
+        raise ModelError(str(error)) from None
 
 
 def transistor_eye(folder):

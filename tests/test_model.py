@@ -236,8 +236,3 @@ def test_printed_figure_missing_fails(tmp_path):
     with pytest.raises(ModelError, match="loop_gain_direct"):
         model.printed(log, ("gm_us", "loop_gain_direct"))
 
-
-def test_ngspice_error_lines_are_caught():
-    assert model.ERROR_LINE.search("Error: no such vector outp\n")
-    assert model.ERROR_LINE.search("doAnalyses: TRAN:  Timestep too small\n")
-    assert not model.ERROR_LINE.search("Note: Starting dynamic gmin stepping\n")
