@@ -3,6 +3,7 @@
 # make check: layouts, pytest, signoff run on each configuration, pending list
 # make corners: every bench at the locked corners and the crossings, outside CI, into doc/corners.rst
 # make extremes: wake-up at the fastest and slowest bypassed loop, outside CI, into build/extremes
+# make release: one release at ss_cold followed to 500 us, outside CI, into build/release
 # make mismatch: wake-up with five mismatch samples at the locked corners, outside CI, into build/mismatch
 # make million: the model bench with its million-bit runs at the locked corners, outside CI, into doc/million.rst
 # make datasheet RUN=build/signoff/flume_rx NAME="CI of <commit>": plots and electrical characteristics into doc/
@@ -79,20 +80,31 @@ build/corners/%.log:
 	signoff sim bench/crossings.toml $(BENCHES) --corner $* -j 1 --out build/corners/$* > $@ 2>&1; \
 		echo "exit status $$?" >> $@
 
+# each wake-up point runs its reference and releases side by side (up to four ngspice runs), so -j counts points
 extremes: seq stimulus layout
 	rm -rf build/extremes
 	mkdir -p build/extremes
 	git describe --always --dirty=' with uncommitted changes' > build/extremes/commit
 	signoff sim bench/extremes.toml wakeup --corner fastest_bypass,slowest_bypass_plus,slowest_bypass_minus \
-		-j 3 --out build/extremes/run > build/extremes/wakeup.log 2>&1; echo "exit status $$?" >> build/extremes/wakeup.log
+		-j 2 --out build/extremes/run > build/extremes/wakeup.log 2>&1; echo "exit status $$?" >> build/extremes/wakeup.log
 	cat build/extremes/wakeup.log
+
+release: seq stimulus layout
+	rm -rf build/release
+	mkdir -p build/release
+	git describe --always --dirty=' with uncommitted changes' > build/release/commit
+	date +%F >> build/release/commit
+	echo "signoff sim bench/release.toml release --corner ss_cold -j 1 --out build/release/run" > build/release/release.log
+	signoff sim bench/release.toml release --corner ss_cold -j 1 --out build/release/run >> build/release/release.log 2>&1; \
+		echo "exit status $$?" >> build/release/release.log
+	cat build/release/release.log
 
 mismatch: seq stimulus layout
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
 	git describe --always --dirty=' with uncommitted changes' > build/mismatch/commit
 	signoff sim signoff/flume_rx.toml wakeup_mismatch --corner $(subst $(space),$(comma),$(LOCKED)) --samples 5 \
-		-j 8 --out build/mismatch/run > build/mismatch/wakeup.log 2>&1; echo "exit status $$?" >> build/mismatch/wakeup.log
+		-j 4 --out build/mismatch/run > build/mismatch/wakeup.log 2>&1; echo "exit status $$?" >> build/mismatch/wakeup.log
 	cat build/mismatch/wakeup.log
 
 million: layout
@@ -114,4 +126,4 @@ datasheet:
 clean:
 	rm -rf build
 
-.PHONY: all seq layout stimulus eye check corners extremes mismatch million datasheet clean
+.PHONY: all seq layout stimulus eye check corners extremes release mismatch million datasheet clean

@@ -19,11 +19,15 @@ CID_START = 100e-9
 RUN_EARLY = 10
 RUN_LATE = 100
 MIDBAND = 10e6
+SUPPLY_LOW = 10e3
+SUPPLY_HIGH = 400e6
 EARLIEST_RELEASE = 150e-9
+WAKE_LIMIT = 1e-6
 SETTLED_WINDOW = 300e-9
 TOLERANCE = 0.1
 FAST_LIMIT = 0.1
 WAKE_RUNS = ("nominal", "high", "low")
+COMMON_BAND = 10e-3
 
 
 class MeasureError(Exception):
@@ -172,10 +176,48 @@ def ac(frequency, zt):
     return {"zt_dbohm": reference, "f_high_mhz": high / 1e6, "f_low_khz": low / 1e3}
 
 
+# supply rejection
+
+def psrr(frequency, supply, zt_frequency, zt):
+    """supply is |outp - outn| per volt of vdd, zt the transimpedance, both against frequency."""
+    # ngspice's decade sweep may stop a hair short of its end point
+    if frequency[0] > SUPPLY_LOW * (1 + 1e-6) or frequency[-1] < SUPPLY_HIGH * (1 - 1e-3):
+        raise MeasureError(
+            f"supply sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz "
+            f"does not cover 10 kHz to 400 MHz")
+    if not zt_frequency[0] <= MIDBAND <= zt_frequency[-1]:
+        raise MeasureError(
+            f"transimpedance sweep from {zt_frequency[0]:.4g} to {zt_frequency[-1]:.4g} Hz misses 10 MHz")
+    if np.any(zt <= 0):
+        raise MeasureError("transimpedance is not positive everywhere")
+
+    inside = (frequency >= SUPPLY_LOW * (1 - 1e-6)) & (frequency <= SUPPLY_HIGH * (1 + 1e-6))
+    peak = int(np.argmax(np.where(inside, supply, -np.inf)))
+    midband = 10 ** np.interp(math.log10(MIDBAND), np.log10(zt_frequency), np.log10(zt))
+    return {
+        "psrr_ua_per_v": supply[peak] / midband * 1e6,
+        "psrr_peak_khz": frequency[peak] / 1e3,
+        "supply_gain_v_per_v": supply[peak],
+        "psrr_zt_ohm": midband,
+    }
+
+
 # wake-up
 
+def record_end(release):
+    """Where a release's record must reach: the 1 us limit and the settled window after it."""
+    return release + WAKE_LIMIT + SETTLED_WINDOW
+
+
+def release_time(time, pd, vdd):
+    falling = np.flatnonzero((pd[:-1] >= vdd / 2) & (pd[1:] < vdd / 2))
+    if pd[0] < vdd / 2 or falling.size != 1:
+        raise MeasureError("pd does not start high and fall once in the run")
+    return time[falling[0] + 1]
+
+
 def wakeup(reference, run, bits, vdd):
-    """reference is (time, outp, outn, fast, partial) and run is the same with pd, as read from the files."""
+    """reference and run are (time, outp, outn, fast, partial, pd), as read from the files."""
     bits = np.asarray(bits)
     reference_time, reference_outp, reference_outn = reference[:3]
     run_time, run_outp, run_outn, _, _, run_pd = run
@@ -185,13 +227,23 @@ def wakeup(reference, run, bits, vdd):
             raise MeasureError(
                 f"{name} reaches {level.max():.3g} V in the reference run, "
                 f"above {FAST_LIMIT * vdd:.3g} V")
+    if reference[5].max() > vdd / 2:
+        raise MeasureError(f"pd reaches {reference[5].max():.3g} V in the reference run")
 
-    falling = np.flatnonzero((run_pd[:-1] >= vdd / 2) & (run_pd[1:] < vdd / 2))
-    if run_pd[0] < vdd / 2 or falling.size != 1:
-        raise MeasureError("pd does not start high and fall once in the run")
-    release = run_time[falling[0] + 1]
+    release = release_time(run_time, run_pd, vdd)
     if release < EARLIEST_RELEASE:
         raise MeasureError(f"pd falls at {release * 1e9:.4g} ns, before the operating point has settled")
+
+    # 1 ps of slack for the printed digits
+    needed = record_end(release) - 1e-12
+    if run_time[-1] < needed:
+        raise MeasureError(
+            f"the run ends at {run_time[-1] * 1e9:.4g} ns, short of its settled window, "
+            f"which ends at {record_end(release) * 1e9:.4g} ns")
+    if reference_time[-1] < run_time[-1] - 1e-12:
+        raise MeasureError(
+            f"the reference ends at {reference_time[-1] * 1e9:.4g} ns, "
+            f"before the run at {run_time[-1] * 1e9:.4g} ns")
 
     reference_difference = reference_outp - reference_outn
     run_difference = run_outp - run_outn
@@ -220,6 +272,59 @@ def wakeup(reference, run, bits, vdd):
     return (late[-1] - release if late.size else 0.0) * 1e9
 
 
+# long release
+
+def midband(frequency, zt):
+    if not frequency[0] <= MIDBAND <= frequency[-1]:
+        raise MeasureError(f"sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz misses 10 MHz")
+    if np.any(zt <= 0):
+        raise MeasureError("transimpedance is not positive everywhere")
+    return 10 ** np.interp(math.log10(MIDBAND), np.log10(frequency), np.log10(zt))
+
+
+def release(record, eye_amplitude, vdd, stop):
+    """record is (time, outp, outn, filtp, filtn, partial, pd); the settled values are those at stop."""
+    time, outp, outn, filtp, filtn, partial, pd = record
+    if time[-1] < stop - 1e-12:
+        raise MeasureError(f"the record ends at {time[-1] * 1e6:.4g} us, short of {stop * 1e6:.4g} us")
+    released = release_time(time, pd, vdd)
+
+    # the partial step ends where partial falls, once, after the release
+    after = time >= released
+    high = partial[after] >= vdd / 2
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    if not high[0] or falls.size != 1:
+        raise MeasureError("partial does not start high at the release and fall once after it")
+    partial_end = time[after][falls[0] + 1]
+
+    difference = outp - outn
+    late = time >= partial_end
+    deviation = np.abs(difference[late] - difference[-1])
+    worst = int(np.argmax(deviation))
+
+    common = (filtp + filtn) / 2
+    outside = np.flatnonzero(after & (np.abs(common - common[-1]) > COMMON_BAND))
+    inside = np.flatnonzero(after & (np.abs(common - common[-1]) <= COMMON_BAND))
+    # the last sample lies within the band by definition, so both are found
+    first = time[inside[0]]
+    stays = time[outside[-1] + 1] if outside.size else released
+
+    # drift of the common mode over the last tenth of the record
+    tail = time >= time[-1] - 0.1 * (time[-1] - released)
+    return {
+        "deviation_pct": deviation[worst] / eye_amplitude * 100,
+        "deviation_mv": deviation[worst] * 1e3,
+        "deviation_at_us": time[late][worst] * 1e6,
+        "settled_mv": difference[-1] * 1e3,
+        "eye_amplitude_from_zt_mv": eye_amplitude * 1e3,
+        "partial_end_us": partial_end * 1e6,
+        "common_final_v": common[-1],
+        "common_within_us": (first - released) * 1e6,
+        "common_stays_within_us": (stays - released) * 1e6,
+        "common_tail_drift_mv": (common[-1] - common[tail][0]) * 1e3,
+    }
+
+
 # command line
 
 def measure_eye(folder):
@@ -237,18 +342,23 @@ def measure_ac(folder):
     return ac(frequency, zt)
 
 
+def measure_psrr(folder):
+    frequency, supply = read(folder / "psrr_supply.dat", 2)
+    zt_frequency, zt = read(folder / "psrr_zt.dat", 2)
+    return psrr(frequency, supply, zt_frequency, zt)
+
+
 def measure_wakeup(folder, runs=WAKE_RUNS):
     text = os.environ.get("SIGNOFF_VDD", "1.8")
     try:
         vdd = float(text)
     except ValueError:
         raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
-    stop = stimulus.stop_time("wake")
     bits = stimulus.pattern("wake")
-    reference = read(folder / "wake_ref.dat", 5, until=stop)
+    reference = read(folder / "wake_ref.dat", 6)
     figures = {}
     for name in runs:
-        run = read(folder / f"wake_{name}.dat", 6, until=stop)
+        run = read(folder / f"wake_{name}.dat", 6)
         figures[f"wake_{name}_ns"] = wakeup(reference, run, bits, vdd)
     figures["wake_ns"] = max(figures.values())
     return figures
@@ -258,6 +368,7 @@ BENCHES = {
     "eye": measure_eye,
     "cid": measure_cid,
     "ac": measure_ac,
+    "psrr": measure_psrr,
     "wakeup": measure_wakeup,
     "wakeup_mismatch": lambda folder: measure_wakeup(folder, runs=("nominal",)),
 }

@@ -23,8 +23,9 @@ BENCHES = {
     "stab": ("run.log",),
     "noise": ("run.log",),
     "pd": ("run.log",),
-    "wakeup": ("run.log", "post.log"),
-    "wakeup_mismatch": ("run.log", "post.log"),
+    "psrr": ("run.log", "post.log"),
+    "wakeup": ("command.log",),
+    "wakeup_mismatch": ("command.log",),
     "model": ("command.log",),
 }
 OPTIONAL = {"model"}
@@ -88,7 +89,9 @@ ROWS = [
     Row("stab", "unity_bypassed", "Loop unity-gain frequency, fast bypass", "fast and partial high", "kHz",
         scale=1e-3),
 
-    # noise
+    # supply and noise
+    Row("psrr", "psrr_ua_per_v", "Supply rejection, input-referred", "10 kHz to 400 MHz, 15 uA, per volt of vdd",
+        "uA/V"),
     Row("noise", "in_rms_ua", "Input-referred noise", "10 kHz to 400 MHz, .noise", "uA rms"),
     Row("noise", "in_rms_transistors_ua", "Input-referred noise of the transistors", "10 kHz to 400 MHz, .noise",
         "uA rms"),

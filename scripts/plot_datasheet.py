@@ -131,13 +131,14 @@ def load_wakeup(item, corner, vdd):
     path = item[0]
     releases = {name: figure_of(item, f"wake_{name}_ns") for name in measure.WAKE_RUNS}
     longest = max(releases, key=releases.get)
-    stop = stimulus.stop_time("wake")
-    reference = read(path / "wake_ref.dat", 5, until=stop)
-    release = read(path / f"wake_{longest}.dat", 6, until=stop)
-    time, pd = release[0], release[5]
-    falling = np.flatnonzero((pd[:-1] >= vdd / 2) & (pd[1:] < vdd / 2))
-    if pd[0] < vdd / 2 or falling.size != 1:
-        raise PlotError(f"{path / f'wake_{longest}.dat'}: pd does not start high and fall once")
+    reference = read(path / "wake_ref.dat", 6)
+    release = read(path / f"wake_{longest}.dat", 6)
+    try:
+        released = measure.release_time(release[0], release[5], vdd)
+    except measure.MeasureError as error:
+        raise PlotError(f"{path / f'wake_{longest}.dat'}: {error}") from None
+    if release[0][-1] < measure.record_end(released) - 1e-12 or reference[0][-1] < release[0][-1] - 1e-12:
+        raise PlotError(f"{path}: the records of the reference and the {longest} release end short")
     return {
         "corner": corner,
         "name": longest,
@@ -145,7 +146,7 @@ def load_wakeup(item, corner, vdd):
         "vdd": vdd,
         "reference": reference,
         "release": release,
-        "released": time[falling[0] + 1],
+        "released": released,
     }
 
 
@@ -292,15 +293,16 @@ def main(run, out, name):
     eye_typical = load_eye(eyes[table.TYPICAL], table.TYPICAL)
     eye_worst = load_eye(eyes[worst], worst)
 
-    ac, _ = runs_of(run, "ac")
+    ac, conditions = runs_of(run, "ac")
     _, locked = table.limits()
     order = [corner for corner in locked if corner in ac] + sorted(set(ac) - set(locked))
     curves = load_ac(ac)
 
-    wakeups, conditions = runs_of(run, "wakeup")
+    # the wake-up command writes no run.log, so its supply is taken from the ac run at the same corner
+    wakeups, _ = runs_of(run, "wakeup")
     longest = max(wakeups, key=lambda corner: figure_of(wakeups[corner], "wake_ns"))
     if longest not in conditions:
-        raise PlotError(f"{run / 'spec' / 'wakeup' / longest}: run.log names no supply")
+        raise PlotError(f"{run / 'spec' / 'ac' / longest}: no ac run names the supply at {longest}")
     wake = load_wakeup(wakeups[longest], longest, conditions[longest][1])
 
     with tempfile.TemporaryDirectory() as scratch:

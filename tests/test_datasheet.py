@@ -100,6 +100,7 @@ def test_figures_at_some_corners_only(page):
     assert rows["Input-referred noise"][1:4] == ["", "0.1750", ""]
     assert rows["Input-referred noise"][5] == "at most 0.3 at tt (stretch)"
     assert rows["Power-down supply current"][1:4] == ["2.250 (ff_hot)", "", "2.250 (ff_hot)"]
+    assert rows["Supply rejection, input-referred"][1:4] == ["", "4.250", ""]
     assert rows["Wake-up time over mismatch"][:4] == [
         "nominal release, 2 samples, each against its own reference", "350.2 (ff_hot)", "", "350.2 (ff_hot)"]
 

@@ -246,6 +246,65 @@ def test_ac_zero_magnitude():
         measure.ac(frequency, zt)
 
 
+# supply rejection
+
+def supply_sweep(peak_hz, peak_v, start=10e3, stop=400e6):
+    """A bump of peak_v at peak_hz on a floor of 1 mV/V, on ngspice's grid of dec 50."""
+    frequency = np.logspace(math.log10(start), math.log10(stop), round(50 * math.log10(stop / start)) + 1)
+    bump = peak_v / (1 + (np.log10(frequency / peak_hz) / 0.5) ** 2)
+    return frequency, 1e-3 + bump
+
+
+def zt_sweep(level=2e4):
+    frequency = np.logspace(6, 8, 41)
+    return frequency, level / np.sqrt(1 + (frequency / 300e6) ** 2)
+
+
+@pytest.mark.parametrize("peak_hz", [200e3, 40e6])
+def test_psrr_known_peak(peak_hz):
+    frequency, supply = supply_sweep(peak_hz, 0.4)
+    zt_frequency, zt = zt_sweep()
+    result = measure.psrr(frequency, supply, zt_frequency, zt)
+    midband = 2e4 / math.sqrt(1 + (10 / 300) ** 2)
+    assert result["psrr_zt_ohm"] == pytest.approx(midband, rel=1e-3)
+    assert result["psrr_ua_per_v"] == pytest.approx(supply.max() / midband * 1e6, rel=1e-9)
+    assert result["psrr_ua_per_v"] == pytest.approx(20.06, rel=2e-3)
+    assert result["psrr_peak_khz"] == pytest.approx(peak_hz / 1e3, rel=0.05)
+
+
+def test_psrr_takes_the_larger_of_two_peaks_in_either_order():
+    frequency, first = supply_sweep(100e3, 0.3)
+    _, second = supply_sweep(50e6, 0.1)
+    zt_frequency, zt = zt_sweep()
+    for low, high, where in ((first, second, 100), (second * 3, first / 3, 50e3)):
+        result = measure.psrr(frequency, low + high, zt_frequency, zt)
+        assert result["psrr_peak_khz"] == pytest.approx(where, rel=0.05)
+
+
+def test_psrr_ignores_frequencies_outside_the_band():
+    frequency, supply = supply_sweep(1e5, 0.1, start=1e3, stop=1e9)
+    supply[frequency < 9e3] = 5.0
+    supply[frequency > 500e6] = 5.0
+    zt_frequency, zt = zt_sweep()
+    result = measure.psrr(frequency, supply, zt_frequency, zt)
+    assert result["psrr_peak_khz"] == pytest.approx(100, rel=0.05)
+
+
+@pytest.mark.parametrize("start, stop", [(20e3, 400e6), (10e3, 300e6)])
+def test_psrr_sweep_short_of_the_band(start, stop):
+    frequency, supply = supply_sweep(1e5, 0.1, start=start, stop=stop)
+    zt_frequency, zt = zt_sweep()
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.psrr(frequency, supply, zt_frequency, zt)
+
+
+def test_psrr_transimpedance_without_10_mhz():
+    frequency, supply = supply_sweep(1e5, 0.1)
+    zt_frequency, zt = zt_sweep()
+    with pytest.raises(MeasureError, match="misses 10 MHz"):
+        measure.psrr(frequency, supply, zt_frequency[:10], zt[:10])
+
+
 # wake-up
 
 RELEASE = 200e-9
@@ -258,15 +317,22 @@ def wake_reference():
     return time, difference, bits
 
 
-def wake_runs(reference, error, fast=None, partial=None, release=RELEASE):
+def wake_runs(reference, error, fast=None, partial=None, release=RELEASE, stop=None, reference_stop=None):
+    """Records cut as the bench cuts them: the run 1.31 us after release, the reference as far as the run."""
     time, difference, bits = reference
+    stop = measure.record_end(release) + 10e-9 if stop is None else stop
+    reference_stop = stop if reference_stop is None else reference_stop
     run = difference + error(time)
     run[time < release] = 0.0
     low = np.zeros_like(time)
     fast = low if fast is None else fast
     partial = low if partial is None else partial
     pd = np.where(time < release, 1.8, 0.0)
-    return (time, *split(difference), fast, partial), (time, *split(run), low, low, pd), bits
+    kept = time <= reference_stop
+    cut = time <= stop
+    reference_record = tuple(column[kept] for column in (time, *split(difference), fast, partial, low))
+    run_record = tuple(column[cut] for column in (time, *split(run), low, low, pd))
+    return reference_record, run_record, bits
 
 
 def decay(tau, start=0.5, release=RELEASE):
@@ -334,9 +400,42 @@ def test_wake_bypass_in_reference(wake_reference, level, vdd, fails, output):
 
 def test_wake_swapped_reference_outputs(wake_reference):
     reference, run, bits = wake_runs(wake_reference, decay(150e-9))
-    time, outp, outn, fast, partial = reference
+    time, outp, outn, fast, partial, pd = reference
     with pytest.raises(MeasureError):
-        measure.wakeup((time, outn, outp, fast, partial), run, bits, 1.8)
+        measure.wakeup((time, outn, outp, fast, partial, pd), run, bits, 1.8)
+
+
+def test_wake_pd_high_in_reference(wake_reference):
+    reference, run, bits = wake_runs(wake_reference, decay(150e-9))
+    time, outp, outn, fast, partial, pd = reference
+    with pytest.raises(MeasureError, match="pd reaches"):
+        measure.wakeup((time, outp, outn, fast, partial, pd + 1.8 * (time < 1e-7)), run, bits, 1.8)
+
+
+def test_wake_record_short_of_its_settled_window(wake_reference):
+    reference, run, bits = wake_runs(wake_reference, decay(150e-9), stop=RELEASE + 1.2e-6)
+    with pytest.raises(MeasureError, match="short of its settled window"):
+        measure.wakeup(reference, run, bits, 1.8)
+
+
+def test_wake_record_of_a_later_release_needs_more(wake_reference):
+    release = 372.5e-9
+    reference, run, bits = wake_runs(wake_reference, decay(150e-9, release=release), release=release,
+                                     stop=RELEASE + 1.31e-6)
+    with pytest.raises(MeasureError, match="short of its settled window"):
+        measure.wakeup(reference, run, bits, 1.8)
+
+
+def test_wake_reference_shorter_than_the_run(wake_reference):
+    reference, run, bits = wake_runs(wake_reference, decay(150e-9), reference_stop=1.4e-6)
+    with pytest.raises(MeasureError, match="the reference ends"):
+        measure.wakeup(reference, run, bits, 1.8)
+
+
+def test_wake_reference_longer_than_the_run(wake_reference):
+    reference, run, bits = wake_runs(wake_reference, decay(150e-9), reference_stop=2e-6)
+    settle = 150e-9 * math.log(5)
+    assert settle - BIT < measure.wakeup(reference, run, bits, 1.8) * 1e-9 <= settle
 
 
 # command line
@@ -372,6 +471,25 @@ def test_cli_ac(tmp_path, capsys):
     assert result["f_low_khz"] == pytest.approx(70.79, abs=0.01)
 
 
+def test_cli_psrr(tmp_path, capsys):
+    frequency, supply = supply_sweep(300e3, 0.2)
+    zt_frequency, zt = zt_sweep()
+    write_wave(tmp_path / "psrr_supply.dat", frequency, supply, names=("frequency", "supply"))
+    write_wave(tmp_path / "psrr_zt.dat", zt_frequency, zt, names=("frequency", "zt"))
+    assert measure.main(["psrr", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["psrr_ua_per_v"] == pytest.approx(201e-3 / 19989 * 1e6, rel=1e-3)
+    assert values["supply_gain_v_per_v"] == pytest.approx(0.201, rel=1e-3)
+
+
+def test_cli_psrr_without_transimpedance(tmp_path, capsys):
+    frequency, supply = supply_sweep(300e3, 0.2)
+    write_wave(tmp_path / "psrr_supply.dat", frequency, supply, names=("frequency", "supply"))
+    assert measure.main(["psrr", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "psrr_zt.dat: no such file" in captured.err
+
+
 def test_cli_cid(tmp_path, capsys):
     time, difference, _ = cid_wave(0.02, 0.06)
     outp, outn = split(difference)
@@ -382,8 +500,8 @@ def test_cli_cid(tmp_path, capsys):
     assert figures(out)["shift_pct"] == pytest.approx(6, abs=1e-4)
 
 
-REFERENCE_NAMES = ("time", "v(outp)", "v(outn)", "v(xdut.fast)", "v(xdut.partial)")
-RUN_NAMES = REFERENCE_NAMES + ("v(pd)",)
+RUN_NAMES = ("time", "v(outp)", "v(outn)", "v(xdut.fast)", "v(xdut.partial)", "v(pd)")
+REFERENCE_NAMES = RUN_NAMES
 
 
 def write_wake(folder, wake_reference, taus):
@@ -415,6 +533,32 @@ def test_cli_wakeup_mismatch(tmp_path, wake_reference, capsys):
     assert measure.main(["wakeup_mismatch", str(tmp_path)]) == 0
     values = figures(capsys.readouterr().out)
     assert set(values) == {"wake_nominal_ns", "wake_ns"}
+
+
+def test_cli_wakeup_without_reference(tmp_path, wake_reference, capsys):
+    write_wake(tmp_path, wake_reference, {"nominal": 150e-9})
+    (tmp_path / "wake_ref.dat").unlink()
+    assert measure.main(["wakeup_mismatch", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "wake_ref.dat: no such file" in captured.err
+
+
+def test_cli_wakeup_record_cut_short_in_time(tmp_path, wake_reference, capsys):
+    reference, run, _ = wake_runs(wake_reference, decay(150e-9), stop=1.2e-6)
+    write_wave(tmp_path / "wake_ref.dat", *reference, names=REFERENCE_NAMES)
+    write_wave(tmp_path / "wake_nominal.dat", *run, names=RUN_NAMES)
+    assert measure.main(["wakeup_mismatch", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "short of its settled window" in captured.err
+
+
+def test_cli_wakeup_record_cut_mid_line(tmp_path, wake_reference, capsys):
+    write_wake(tmp_path, wake_reference, {"nominal": 150e-9})
+    path = tmp_path / "wake_nominal.dat"
+    path.write_bytes(path.read_bytes()[:-30])
+    assert measure.main(["wakeup_mismatch", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "cut short" in captured.err
 
 
 def test_cli_missing_file(tmp_path, capsys):
@@ -482,3 +626,66 @@ def test_module_exit_status(tmp_path):
     result = subprocess.run(command, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
     assert result.stdout == "" and "cid.dat" in result.stderr
+
+
+# long release
+
+def release_record(step=1e-9, stop=500e-6, amplitude=0.03, tau=20e-6, common_tau=50e-6, bypass_spike=0.0):
+    time = np.concatenate((np.arange(0, 2e-6, step), np.arange(2e-6, stop + 1e-12, 10e-9)))
+    pd = np.where(time < 200e-9, 1.8, 0.0)
+    partial = np.where((time >= 200e-9) & (time < 900e-9), 1.8, 0.0)
+    settled = 0.004
+    difference = settled + amplitude * np.exp(-np.clip(time - 900e-9, 0, None) / tau)
+    difference[(time > 500e-9) & (time < 800e-9)] += bypass_spike
+    common = 0.6 - 0.5 * np.exp(-np.clip(time - 200e-9, 0, None) / common_tau)
+    outp, outn = split(difference, 0.9)
+    filtp, filtn = split(0.01 * difference, common)
+    return time, outp, outn, filtp, filtn, partial, pd
+
+
+@pytest.mark.parametrize("amplitude", [0.03, -0.06])
+def test_release_deviation_known(amplitude):
+    result = measure.release(release_record(amplitude=amplitude), 0.6, 1.8, 500e-6)
+    assert result["deviation_mv"] == pytest.approx(abs(amplitude) * 1e3, rel=1e-3)
+    assert result["deviation_pct"] == pytest.approx(abs(amplitude) / 0.6 * 100, rel=1e-3)
+    assert result["settled_mv"] == pytest.approx(4, rel=1e-3)
+    assert result["partial_end_us"] == pytest.approx(0.9, abs=2e-3)
+
+
+def test_release_ignores_the_bypass():
+    result = measure.release(release_record(bypass_spike=0.5), 0.6, 1.8, 500e-6)
+    assert result["deviation_mv"] == pytest.approx(30, rel=1e-3)
+
+
+def test_release_common_mode_times():
+    result = measure.release(release_record(), 0.6, 1.8, 500e-6)
+    # 0.5 V decaying with 50 us from the release comes within 10 mV of its value at 500 us
+    expected = -50 * math.log((0.01 + 0.5 * math.exp(-499.8 / 50)) / 0.5)
+    assert result["common_stays_within_us"] == pytest.approx(expected, abs=0.02)
+    assert result["common_within_us"] == pytest.approx(expected, abs=0.02)
+    assert result["common_final_v"] == pytest.approx(0.6, abs=1e-4)
+
+
+def test_release_record_short():
+    with pytest.raises(MeasureError, match="short of 500"):
+        measure.release(release_record(stop=400e-6), 0.6, 1.8, 500e-6)
+
+
+def test_release_partial_never_falls():
+    time, outp, outn, filtp, filtn, partial, pd = release_record()
+    with pytest.raises(MeasureError, match="partial does not"):
+        measure.release((time, outp, outn, filtp, filtn, np.where(time >= 200e-9, 1.8, 0.0), pd),
+                        0.6, 1.8, 500e-6)
+
+
+def test_release_pd_never_falls():
+    time, outp, outn, filtp, filtn, partial, pd = release_record()
+    with pytest.raises(MeasureError, match="pd does not"):
+        measure.release((time, outp, outn, filtp, filtn, partial, pd * 0 + 1.8), 0.6, 1.8, 500e-6)
+
+
+def test_midband_transimpedance():
+    frequency, zt = zt_sweep()
+    assert measure.midband(frequency, zt) == pytest.approx(2e4 / math.sqrt(1 + (10 / 300) ** 2), rel=1e-3)
+    with pytest.raises(MeasureError, match="misses 10 MHz"):
+        measure.midband(frequency[:5], zt[:5])
