@@ -1,11 +1,11 @@
-# make: sequencer netlist, stimulus and the typical PRBS7 eye with its plot
+# make: layouts, sequencer netlist, stimulus and the typical PRBS7 eye with its plot
 # make layout: tia, gm and lpf drawn from layout/*.tcl into build/layout
 # make check: layouts, pytest, signoff run on each configuration, pending list
 # make corners: every bench at the locked corners and the crossings, outside CI, into doc/corners.rst
 # make extremes: wake-up at the fastest and slowest bypassed loop, outside CI, into build/extremes
 # make mismatch: wake-up with five mismatch samples at the locked corners, outside CI, into build/mismatch
 # make million: the model bench with its million-bit runs at the locked corners, outside CI, into doc/million.rst
-# make datasheet RUN=build/signoff/flume_rx NAME="CI of <commit>": plots and electrical characteristics into doc/
+# make datasheet RUN=build/signoff/flume_rx NAME="CI of <commit>": plots, characteristics and the README's results
 
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
@@ -50,9 +50,9 @@ build/layout/%.gds: layout/%.tcl
 stimulus:
 	$(PYTHON) -m flume_rx.stimulus bench/parts
 
-eye: seq
+eye: seq stimulus layout
 	signoff sim signoff/flume_rx.toml eye --corner tt
-	$(PYTHON) scripts/plot_eye.py build/signoff/flume_rx.sim.eye/spec/eye/tt/eye.dat build/eye_tt.png
+	$(PYTHON) scripts/plots.py eye build/signoff/flume_rx.sim.eye/spec/eye/tt/eye.dat build/eye_tt.png
 
 # the configurations run side by side, because the receiver's wake-up decks are the longest job
 check: seq layout
@@ -73,7 +73,7 @@ corners: seq stimulus layout
 	git describe --always --dirty=' with uncommitted changes' > build/corners/commit
 	date +%F >> build/corners/commit
 	$(MAKE) -j $(words $(LOCKED) $(CROSSINGS)) $(addprefix build/corners/,$(addsuffix .log,$(LOCKED) $(CROSSINGS)))
-	$(PYTHON) scripts/corners_table.py build/corners doc/corners.rst $(LOCKED) $(CROSSINGS)
+	$(PYTHON) scripts/tables.py corners build/corners doc/corners.rst $(LOCKED) $(CROSSINGS)
 
 build/corners/%.log:
 	signoff sim bench/crossings.toml $(BENCHES) --corner $* -j 1 --out build/corners/$* > $@ 2>&1; \
@@ -102,14 +102,15 @@ million: layout
 	date +%F >> build/million/commit
 	signoff sim signoff/flume_rx.toml model --corner $(subst $(space),$(comma),$(LOCKED)) -j 4 \
 		--out build/million/run > build/million/model.log 2>&1; echo "exit status $$?" >> build/million/model.log
-	$(PYTHON) scripts/million_table.py build/million doc/million.rst $(LOCKED)
+	$(PYTHON) scripts/tables.py million build/million doc/million.rst
 
 RUN ?= build/signoff/flume_rx
 
 datasheet:
 	@test -n "$(NAME)" || { echo 'make datasheet: name the run, e.g. NAME="CI of 6e4dc37"' >&2; exit 1; }
-	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc "$(NAME)"
-	$(PYTHON) scripts/datasheet_table.py $(RUN) doc/characteristics.rst "$(NAME)"
+	$(PYTHON) scripts/plots.py datasheet $(RUN) doc "$(NAME)"
+	$(PYTHON) scripts/tables.py datasheet $(RUN) doc/characteristics.rst "$(NAME)"
+	$(PYTHON) scripts/tables.py results $(RUN) README.md "$(NAME)"
 
 clean:
 	rm -rf build

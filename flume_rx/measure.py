@@ -85,7 +85,10 @@ def eye(time, outp, outn, bits):
     if indices.size < EYE_BITS:
         raise MeasureError(f"pattern holds {indices.size} bits after 300 ns, {EYE_BITS} needed")
     delay, value = best_delay(time, outp - outn, bits, indices)
-    return {"eye_height_mv": value * 1e3, "delay_ns": delay * 1e9}
+    levels = bits[indices]
+    samples = sample(time, outp - outn, instants(indices, delay))
+    spread = samples[levels == 1].mean() - samples[levels == 0].mean()
+    return {"eye_height_mv": value * 1e3, "eye_amplitude_mv": spread * 1e3, "delay_ns": delay * 1e9}
 
 
 # consecutive identical digits

@@ -94,6 +94,21 @@ def test_eye_window(eye_wave, index, height):
     assert measure.eye(time, *split(spoiled), bits)["eye_height_mv"] == pytest.approx(height, abs=0.01)
 
 
+# one '1' bit dipped to zero halves the height and moves the mean of the ones by 140 mV over their count
+def test_eye_amplitude(eye_wave):
+    time, difference, bits = eye_wave
+    assert measure.eye(time, *split(difference), bits)["eye_amplitude_mv"] == pytest.approx(280, abs=0.01)
+
+    window = measure.centred_after(len(bits), measure.EYE_START)[:measure.EYE_BITS]
+    ones = np.count_nonzero(np.asarray(bits)[window] == 1)
+    index = next(index for index in window if bits[index] == 1)
+    spoiled = difference.copy()
+    spoiled[abs(time - (FIRST + index * BIT + BEST_DELAY)) < BIT / 4] = 0.0
+    result = measure.eye(time, *split(spoiled), bits)
+    assert result["eye_height_mv"] == pytest.approx(140, abs=0.01)
+    assert result["eye_amplitude_mv"] == pytest.approx(280 - 140 / ones, abs=0.01)
+
+
 def test_eye_record_too_short(eye_wave):
     time, difference, bits = eye_wave
     keep = time < 900e-9
@@ -351,7 +366,7 @@ def test_cli_eye(tmp_path, eye_wave, capsys):
     write_eye(tmp_path, time, difference)
     assert measure.main(["eye", str(tmp_path)]) == 0
     result = figures(capsys.readouterr().out)
-    assert set(result) == {"eye_height_mv", "delay_ns"}
+    assert set(result) == {"eye_height_mv", "eye_amplitude_mv", "delay_ns"}
     assert result["eye_height_mv"] == pytest.approx(280, abs=0.01)
 
 
