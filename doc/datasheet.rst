@@ -10,8 +10,9 @@ resistively loaded main amplifier and nfet source followers drive outp and outn.
 
 An average-photocurrent cancellation loop low-pass filters both outputs and returns a
 differential current to the TIA inputs through a pfet transconductor. The filter is a
-10 MΩ poly line with a 16 pF MIM capacitor on each side, which sets the lower cutoff between
-11 and 15 kHz and holds the baseline through runs of 100 identical digits. A power-down pin turns
+10 MΩ poly line with a 16 pF MIM capacitor on each side, which set a lower cutoff of 10.7 to
+14.8 kHz at the locked corners in the CI run of c33c9b9 and hold the baseline through runs
+of 100 identical digits. A power-down pin turns
 every bias line off, and a small sequencer bypasses the filter resistors in two steps for
 a counted number of clock cycles after power-down is released.
 
@@ -34,19 +35,19 @@ Block diagram
    * - Block
      - Function
    * - tia
-     - Common-gate nfet input on each side with 1.93 kΩ poly loads and long-channel tails.
+     - Common-gate nfet input on each side with poly loads and long-channel tails.
        In power-down ina is held at its operating level by a replica and inb is pulled
        to vss.
    * - ma
-     - Two resistively loaded nfet pairs, tails of 0.8 mA and 1.2 mA.
+     - Two resistively loaded nfet pairs.
    * - buf
-     - nfet source followers of 0.6 mA per side. In power-down a pfet opens each
+     - nfet source followers. In power-down a pfet opens each
        follower's drain and the outputs are pulled to vss.
    * - lpf
      - One 100-segment res_high_po line (about 10 MΩ) and a 3 by 3 MIM array (16 pF) on
        each side, with bypass switches at the taps one and three segments from the output.
    * - gm
-     - pfet pair in its own well, 272 µA tail, drains into ina and inb.
+     - pfet pair in its own well, drains into ina and inb.
    * - bias
      - nfet and pfet mirrors from ibias, switched off in power-down, and the replica that
        holds ina.
@@ -80,7 +81,7 @@ Pins
      - 20 µA reference current into the pin, also in power-down
    * - pd
      - digital input
-     - power-down, active high, asynchronous
+     - power-down, active high, asynchronous, and high while the supply ramps
    * - clk
      - digital input
      - 25 MHz sequencer clock
@@ -130,6 +131,9 @@ output.
 Electrical characteristics
 --------------------------
 
+Each block's bias current at every corner is given in Block currents below, from the op
+bench of the same run.
+
 .. include:: characteristics.rst
 
 Typical curves
@@ -161,9 +165,11 @@ mismatch divided by 1 + T0, where T0 is the cancellation loop's gain at DC, comb
 the transconductor's own offset.
 
 With light the loop must also cancel the average photocurrent of 15 µA, and its finite
-gain leaves a residual on the output (the lit output offset in the table). This is a baseline shift
-that depends on the average light level, not an offset of the circuit. The next stage
-sees it as a shift of the decision threshold, and it falls as T0 rises.
+gain leaves a residual on the output (offset_lit in the characteristics). This is a
+baseline shift that depends on the average light level, not an offset of the circuit. It
+is proportional to the signal, so the next stage sees it as a shift of the decision
+threshold in proportion to the eye, and it falls as T0 rises. The table Lit offset
+against the eye amplitude gives it as a share of the eye amplitude at each corner.
 
 Power-down and wake-up
 ----------------------
@@ -213,8 +219,8 @@ Runs section describes.
 Sequencer
 ~~~~~~~~~
 
-The sequencer is synthesised onto 28 sky130_fd_sc_hd cells (349 µm² of cell area, nine
-reset flops and one latch for the clock gate). Its SPICE netlist comes from Yosys's
+The sequencer is synthesised onto 28 sky130_fd_sc_hd cells (nine reset flops and one latch
+for the clock gate), with 349 µm² of cell area in Yosys's report at make. Its SPICE netlist comes from Yosys's
 write_spice, and the wake-up bench simulates it at transistor level with the receiver.
 A self-checking Icarus testbench compares it with a reference model of its own over the
 bypass steps, short pd pulses at several clock phases, pd rising during either step, and
@@ -270,8 +276,8 @@ Layout
 ------
 
 The TIA, the transconductor and the loop filter are drawn in Magic from the kit's device
-generators, as Floorplan and matching describes. Their areas are 1,933 µm², 2,275 µm²
-and 20,776 µm². The main amplifier, the buffers and the bias are not drawn yet, and the
+generators, as Floorplan and matching describes. Their bounding boxes from make layout
+at commit 589986c are 1,933 µm², 2,275 µm² and 20,776 µm². The main amplifier, the buffers and the bias are not drawn yet, and the
 sequencer is routed on its own by the stock flow but not yet placed beside the core.
 
 .. figure:: core_layout.png

@@ -22,7 +22,7 @@ point of the ac bench's circuit, signoff sim at commit aa19df1). The gm tail was
 200 uA and the pair's well is tied to its tail, which lowers the source-gate voltage to
 about 1.0 V at tt. The gm pair still works with its gates at 0 V, as needed after a cold
 start. The ac and stab benches show the loop working at the four locked corners and the
-five crossings, with a loop gain of 3.7 to 18 (doc/corners.rst).
+five crossings, with a loop gain of 3.7 to 18 (make corners at commit aa19df1).
 
 The tail was later raised to 300 µA for loop gain, with the pair widened in proportion
 (576/0.5 a side), so the current density and the source-gate voltage stay as above.

@@ -42,8 +42,9 @@ Lengthening the main amplifier's first pair further cost bandwidth quickly (48/0
 314 MHz at ss_hot on the schematic), so the loop gain was raised instead of the pair
 growing again. The transconductor's tail went from 200 to 300 µA with the pair widened
 in proportion, which lifts T0 from 3.7 to 8.4 at the weakest crossing and to 35 at the
-strongest, where f_L is 21.7 kHz against the 50 kHz row (make corners at commit
-6e4dc37, with the TIA change below). With the drawn core the crossing ss, 1.62 V, -40 °C with low passives still gave 5.14 mV at sample 21, so the
-TIA's tails (120/2 a side) and loads (5.73 by 32.8 µm) were then given four times their
-area. The higher loop gain spreads the bypassed time constant, so the wake-up runs in
-two bypass steps (doc/wakeup.rst). The offset at every crossing is in doc/corners.rst.
+strongest, where f_L is 21.7 kHz against the 50 kHz row (make corners at commit 6e4dc37,
+with the TIA change below). With the drawn core the crossing ss, 1.62 V, -40 °C with low
+passives still gave 5.14 mV at sample 21, so the TIA's tails (120/2 a side) and loads
+(5.73 by 32.8 µm) were then given four times their area. The higher loop gain spreads
+the bypassed time constant, so the wake-up runs in two bypass steps (Wake-up). The
+offset at every crossing is in Figures at the corners and crossings.

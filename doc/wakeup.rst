@@ -29,12 +29,12 @@ state. After pd falls and two clock edges of synchronisation, the sequencer coun
 At release the loop must remove the uncorrected average photocurrent and the correction
 of the forward mismatch, which power-down erased too. With the resistors bypassed the
 loop settles with R_b C / (1 + T0). T0 spans 8.4 to 35 over the corners and
-crossings, so one tap cannot serve both ends: a tap short enough to settle the weakest
+crossings (make corners at commit 6e4dc37), so one tap cannot serve both ends: a tap short enough to settle the weakest
 loop lets the strongest one track the pattern, and the capacitors then keep the running
 average of the last bypassed time constants, which decays only with the normal loop.
 The deep step settles the bulk of the error quickly. The partial step triples the time
-constant before release, so the stored pattern deviation at the strongest loop stays
-near 6% of the eye amplitude at the worst phase.
+constant before release, which keeps the stored pattern deviation at the strongest loop
+to an estimated 6% of the eye amplitude at the worst phase.
 
 Runs
 ----

@@ -8,10 +8,11 @@ SIZE = (6.4, 4.0)
 DPI = 100
 CORE = ("tia", "gm", "lpf")
 GAP_UM = 16
+MARGIN = 0.03
 BLOCK_PIXELS = 900
 RELEASES = {"nominal": "nominal release", "high": "release at the high average", "low": "release at the low average"}
 
-# sky130 drawing layers, bottom to top: layer, datatype, name, colour, dither pattern
+# sky130 drawing layers, bottom up
 LAYERS = [
     (64, 20, "nwell", 0x9a9a70, 8),
     (65, 20, "diff", 0x2ca02c, 5),
@@ -36,8 +37,9 @@ class PlotError(Exception):
     pass
 
 
-# block view, run by KLayout's Python, which has no matplotlib
+# block view
 
+# KLayout's Python has no matplotlib, so block imports klayout alone
 def block(gds, picture, pixels=BLOCK_PIXELS):
     import klayout.lay as lay
 
@@ -58,12 +60,12 @@ def block(gds, picture, pixels=BLOCK_PIXELS):
         node.dither_pattern = pattern
         view.insert_layer(view.end_layers(), node)
 
-    box = view.active_cellview().cell.dbbox()
-    box = box.enlarged(0.03 * box.width(), 0.03 * box.height())
+    cell = view.active_cellview().cell.dbbox()
+    box = cell.enlarged(MARGIN * cell.width(), MARGIN * cell.height())
     scale = int(pixels) / max(box.width(), box.height())
     view.save_image_with_options(picture, round(box.width() * scale), round(box.height() * scale), 0, 0, 0, box,
                                  False)
-    print(box.left, box.bottom, box.right, box.top)
+    print(cell.left, cell.bottom, cell.right, cell.top)
 
 
 def draw_block(gds, picture):
@@ -147,7 +149,7 @@ def plot_eye(eye, title, path, name):
     time = eye["time"][window]
     difference = eye["difference"][window]
 
-    # sampling instants at half and one and a half bit periods
+    # samples at mid-bit
     phase = (time - stimulus.FIRST_BIT - eye["delay"] + bit / 2) % (2 * bit)
     breaks = np.flatnonzero(np.diff(phase) < 0) + 1
 
@@ -241,7 +243,7 @@ def plot_wakeup(wake, corner, path, name):
 def plot_core(blocks, path, name):
     plt = pyplot()
 
-    # tia over gm on the left, lpf beside them, all at one scale
+    # tia over gm, lpf beside
     size = {cell: blocks[cell][1:] for cell in CORE}
     column = max(size["tia"][0], size["gm"][0])
     places = {
@@ -253,8 +255,9 @@ def plot_core(blocks, path, name):
     for cell in CORE:
         picture, width, height = blocks[cell]
         left, bottom = places[cell]
-        axes.imshow(plt.imread(picture), extent=(left, left + width, bottom, bottom + height),
-                    interpolation="antialiased")
+        margin = (MARGIN * width, MARGIN * height)
+        axes.imshow(plt.imread(picture), interpolation="antialiased", extent=(
+            left - margin[0], left + width + margin[0], bottom - margin[1], bottom + height + margin[1]))
         axes.text(left + width / 2, bottom + height + 3, f"{cell}, {width:.1f} x {height:.1f} µm", ha="center",
                   va="bottom", fontsize=8)
     axes.set_xlim(-4, column + GAP_UM + size["lpf"][0] + 4)

@@ -1,15 +1,9 @@
-"""Write .ic cards that hold the synthesised sequencer in its idle state.
-
-Generated: build/seq/seq_ic.spice, from the register values of an Icarus run
-(build/seq/seq_state.txt) and the Yosys netlist (build/seq/seq.spice).
-"""
-
 import os
 import re
 import sys
 from pathlib import Path
 
-# storage nodes of the kit's flops and latches, each holding Q or its inverse
+# storage nodes of kit cells
 # a flop's pair is its slave loop, because the master follows D while the gated clock is low
 STORAGE = {
     "sky130_fd_sc_hd__dfrtp_1": {"a_1108_47#": "Q", "a_1283_21#": "Q_N"},

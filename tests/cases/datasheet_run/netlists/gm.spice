@@ -1,1 +1,0 @@
-* gm, extracted by Magic

@@ -1,1 +1,0 @@
-* lpf, extracted by Magic

@@ -1,1 +1,0 @@
-* tia, extracted by Magic
