@@ -37,7 +37,7 @@ xsgmn ina xdut.filtn xdut.xgm.tail xdut.xgm.tail psense w=576 l=0.5 nf=32
 xsgmtail xdut.xgm.tail xdut.pb vdd vdd psense w=300 l=0.5 nf=30
 
 * bias mirror outputs
-xscopy xdut.xbias.pc xdut.xbias.rgate xdut.xbias.vcopy 0 nsense w=3.45 l=0.15 nf=1
+xscopy xdut.xbias.pc xdut.xbias.rgate xdut.xbias.vcopy 0 nsense w=3.5 l=0.15 nf=1
 xsnb xdut.nb xdut.xbias.pc vdd vdd psense w=200 l=0.5 nf=20
 xsnbt xdut.nbt xdut.xbias.pc vdd vdd psense w=200 l=0.5 nf=20
 xspb xdut.pb xdut.nb 0 0 nsense w=12 l=1 nf=3

@@ -8,7 +8,7 @@ xmref nb nb 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps
 
 * vbcg from the bias block's replica on the hold resistor
 icg refrail vbcg 20u
-xmcg vbcg vbcg vhold 0 sky130_fd_pr__nfet_01v8 w=3.45 l=0.15 nf=1 ad=1 as=1 pd=7.3 ps=7.3
+xmcg vbcg vbcg vhold 0 sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xrhold vhold 0 0 sky130_fd_pr__res_high_po w=1.41 l=82.1
 vpdin pd 0 0
 

@@ -7,19 +7,21 @@ xmin pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 
 * ina replica, on the reference in both states, so vhold is ina's level in either
 * m1's density and finger length; rhold sets ina near 0.4 V
-xmrep ibias rgate vhold vss sky130_fd_pr__nfet_01v8 w=3.45 l=0.15 nf=1 ad=1 as=1 pd=7.3 ps=7.3
+xmrep ibias rgate vhold vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xrhold vhold vss vss sky130_fd_pr__res_high_po w=1.41 l=82.1
 
 * The drain of m1 follows vdd through its load, and its drain-induced barrier lowering moves
-* ina by about 65 mV per volt of vdd. xmshift, gated by pc (vdd less a pfet vsg), draws a
-* current through xrshift that grows with vdd and with fast corners, so the replica's drain
-* rises above its gate as m1's does; the current rejoins at vhold, so the hold level stays.
+* ina by 35 to 110 mV per volt of vdd, the most at ff. xmshift, gated by pc (vdd less a pfet
+* vsg), turns on at high vdd and fast corners and takes part of the reference past the replica,
+* so rgate falls with vdd as m1's vgs does; the current rejoins at vhold, so the hold level stays.
+* xrdeg halves its slope: undegenerated, rgate fell 0.22 V/V at ff_hot and ina overshot.
 xrshift ibias rgate vss sky130_fd_pr__res_high_po w=1.41 l=20
 xmshift rgate pc shiftsw vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmshiftsw shiftsw pdb vhold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmshiftsw shiftsw pdb shdeg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdeg shdeg vhold vss sky130_fd_pr__res_high_po w=1.41 l=20
 
 * reference copy, a matched replica
-xmcopy pc rgate vcopy vss sky130_fd_pr__nfet_01v8 w=3.45 l=0.15 nf=1 ad=1 as=1 pd=7.3 ps=7.3
+xmcopy pc rgate vcopy vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xrcopy vcopy vsw vss sky130_fd_pr__res_high_po w=1.41 l=82.1
 xmsw vsw pdb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
 
