@@ -99,8 +99,11 @@ final CI run gives.
      - The kit's res_high_po is silent in .noise, so the noise figure leaves out every
        poly resistor.
      - moderate
-     - Bench-side 4kT/R sources across each poly resistor in the signal path.
-     - noise row. The noise bench prints the figure with and without the added sources.
+     - None in this installation, where the kit's res_high_po model is noisy. The
+       bench-side 4kT/R sources that were first added counted every poly resistor twice
+       and are removed (note Poly resistor noise counted twice).
+     - noise row. The noise bench prints its split into groups, the poly resistors one of
+       them, and fails unless the groups add to the total within 1%.
    * - 11
      - The wake-up bench releases at one pattern phase with the nominal circuit, so a
        3σ part or a release at the end of the pattern's longest run is never tried.
@@ -174,7 +177,10 @@ final CI run gives.
      - At ss_hot ma's first tail has Vds 0.197 V against Vdsat 0.216 V, and the buffer
        sinks reach 0.188 V on the eye's low excursions.
      - serious
-     - Raise the output level or lower the sinks' Vdsat, and keep the gm input range.
+     - The main amplifier's tails are three times wider at the same current, the buffer
+       sinks are short wide copies of a line of their own (nbs, l=0.5), and narrower
+       followers keep outp and outn inside the gm pair's range (note Tails and sinks at
+       the edge of saturation).
      - saturation_margin row (op bench), smallest vds - vdsat of at least 50 mV at 0, 15
        and 30 µA at every corner.
 
@@ -205,7 +211,9 @@ final CI run gives.
        100 kHz and 1 MHz, because vbcg follows vdd and ina's 10 kΩ bench path turns that
        into a differential current. 10 mV of ripple is about 0.38 µA input-referred.
      - serious
-     - vbcg is referred to vss through a replica fed from the nfet side.
+     - vbcg is the gate of the ina replica, which carries the reference from the ibias pin
+       on the hold resistor to vss. A degenerated current, gated from vdd, lowers it with
+       vdd as m1's vgs falls (note Supply rejection through m1's gate).
      - supply_rejection row (psrr bench), at most 10 µA/V input-referred from 10 kHz to
        400 MHz at every corner.
 

@@ -14,7 +14,7 @@ xrhold vhold vss vss sky130_fd_pr__res_high_po w=1.41 l=82.1
 * ina by 35 to 110 mV per volt of vdd, the most at ff. xmshift, gated by pc (vdd less a pfet
 * vsg), turns on at high vdd and fast corners and takes part of the reference past the replica,
 * so rgate falls with vdd as m1's vgs does; the current rejoins at vhold, so the hold level stays.
-* xrdeg halves its slope: undegenerated, rgate fell 0.22 V/V at ff_hot and ina overshot.
+* xrdeg, about 5 kohm, cuts its slope at ff_hot from 0.22 to 0.15 V/V, against m1's 0.1 V/V.
 xrshift ibias rgate vss sky130_fd_pr__res_high_po w=1.41 l=20
 xmshift rgate pc shiftsw vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmshiftsw shiftsw pdb shdeg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

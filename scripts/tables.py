@@ -143,8 +143,9 @@ def table_lines(run, setup):
     return found
 
 
-def printed(run, bench, names=None):
-    """Figures that a bench's nominal runs print as 'name = number', by corner."""
+def printed(run, bench, names=None, ranges=False):
+    """Figures that a bench's nominal runs print as 'name = number', by corner. A figure printed
+    more than once with different values is an error, or with ranges its (least, greatest)."""
     folder = Path(run) / "spec" / bench
     if not folder.is_dir():
         raise TableError(f"{folder}: no such folder")
@@ -159,8 +160,13 @@ def printed(run, bench, names=None):
                     number = float(match[2])
                 except ValueError:
                     raise TableError(f"{log}: {line.strip()!r} is not 'name = number'") from None
-                if figures.setdefault(match[1], number) != number:
+                before = figures.setdefault(match[1], number)
+                if before == number:
+                    continue
+                if not ranges:
                     raise TableError(f"{log}: {match[1]} is printed twice with different values")
+                least, greatest = before if isinstance(before, tuple) else (before, before)
+                figures[match[1]] = (min(least, number), max(greatest, number))
         found[place.name] = figures
     if not found:
         raise TableError(f"{folder}: no nominal run")
@@ -368,8 +374,9 @@ def corners(folder, page, *names):
             if not met:
                 misses.append(f"{row_name} at {corner}: {parts[2] or 'no value'} {parts[3]} ({parts[1]}), {parts[7]}")
         for bench in sorted(path.name for path in (run / "spec").iterdir() if (path / corner).is_dir()):
-            for figure, value in printed(run, bench)[corner].items():
-                figures.setdefault(bench, {}).setdefault(figure, {})[corner] = number(value)
+            for figure, value in printed(run, bench, ranges=True)[corner].items():
+                text = f"{number(value[0])} to {number(value[1])}" if isinstance(value, tuple) else number(value)
+                figures.setdefault(bench, {}).setdefault(figure, {})[corner] = text
         if status and not any(miss.split(" at ")[1].startswith(corner) for miss in misses):
             misses.append(f"signoff sim ended with status {status} at {corner}")
 
@@ -384,7 +391,8 @@ def corners(folder, page, *names):
         f"at each corner. The locked corners are {words([name for name in names if name in locked(config(CONFIG))])}, "
         "and the others are crossings of the specification's ranges that CI does not run. A row's value is "
         "signoff's worst at that corner (over the mismatch samples where the row has any), and one printed "
-        "in bold is missed there. The printed figures are those of each bench's nominal run.",
+        "in bold is missed there. The printed figures are those of each bench's nominal run; one printed "
+        "more than once with different values is given as its range.",
         "",
     ]
     text += list_table("Corners", ["Corner", "Conditions"], [[name, describe(known[name])] for name in names])
