@@ -149,12 +149,13 @@ def printed(run, bench, names=None, ranges=False):
     folder = Path(run) / "spec" / bench
     if not folder.is_dir():
         raise TableError(f"{folder}: no such folder")
+    wanted = names if callable(names) else lambda name: not names or name in names
     found = {}
     for place in sorted(path for path in folder.iterdir() if path.is_dir() and "_sample_" not in path.name):
         figures = {}
         for log in [place / name for name in LOGS if (place / name).is_file()]:
             for line in log.read_text(errors="replace").splitlines():
-                if not (match := PRINTED.match(line)) or names and match[1] not in names:
+                if not (match := PRINTED.match(line)) or not wanted(match[1]):
                     continue
                 try:
                     number = float(match[2])
@@ -291,7 +292,7 @@ def characteristics(run, setup, found):
 def currents(run, order):
     if not (Path(run) / "spec" / "op").is_dir():
         return ["The run holds no op bench, so no block currents are quoted.", ""]
-    figures = printed(run, "op")
+    figures = printed(run, "op", lambda name: name.startswith("i_") and name.endswith("_ua"))
     order = [corner for corner in order if corner in figures]
     names = sorted({name for corner in order for name in figures[corner] if name.startswith("i_") and name.endswith("_ua")})
     if not names:

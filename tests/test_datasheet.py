@@ -99,6 +99,20 @@ def test_block_currents_by_corner(tmp_path):
                     ["i_tia_ua", "300", "301", "302", "303"]]
 
 
+def test_block_currents_beside_a_repeated_measure(tmp_path):
+    logs = [(f"op/{corner}/run.log", "low = 0.18\nlow = 0.21\ni_tia_ua = 300\n") for corner in LOCKED]
+    run = write_run(tmp_path / "run", HEADER + "bandwidth,tt,400,MHz,layout\n", logs)
+    rows = list_tables(datasheet(run, tmp_path))["Block currents from the op bench (uA)"]
+    assert rows == [["Figure", *LOCKED], ["i_tia_ua", "300", "300", "300", "300"]]
+
+
+def test_repeated_figure_fails_or_gives_its_range(tmp_path):
+    run = write_run(tmp_path / "run", HEADER, [("op/tt/run.log", "low = 0.21\nlow = 0.18\nlow = 0.25\n")])
+    with pytest.raises(tables.TableError, match="printed twice with different values"):
+        tables.printed(run, "op")
+    assert tables.printed(run, "op", ranges=True) == {"tt": {"low": (0.18, 0.25)}}
+
+
 def test_block_currents_missing_at_a_corner(tmp_path):
     logs = [("op/tt/run.log", "i_tia_ua = 300\n"), ("op/ff_hot/run.log", "i_gm_ua = 300\n")]
     run = write_run(tmp_path / "run", HEADER + "bandwidth,tt,400,MHz,layout\n", logs)
