@@ -49,8 +49,11 @@ Block diagram
    * - gm
      - pfet pair in its own well, drains into ina and inb.
    * - bias
-     - nfet and pfet mirrors from ibias, switched off in power-down, and the replica that
-       holds ina.
+     - The reference from ibias runs through a replica of the TIA's input device in both
+       states: its gate is vbcg, its source the level that holds ina in power-down. A
+       matched copy feeds a pfet diode, and each line (main amplifier tails, buffer sinks,
+       TIA tails, gm tail) is a copy of it into a diode of its devices' length. Power-down
+       pulls the lines, never the reference's path.
    * - seq
      - Clock gate, a two-flop release synchroniser and a 5-bit counter on
        sky130_fd_sc_hd cells.
@@ -78,7 +81,9 @@ Pins
      - outp - outn rises with photocurrent
    * - ibias
      - analog input
-     - 20 µA reference current into the pin, also in power-down
+     - 20 µA reference current into the pin, also in power-down. The pin sits 0.35 to
+       0.93 V below vdd at the locked corners (reference_headroom row), so the source
+       needs 0.3 V of compliance below vdd
    * - pd
      - digital input
      - power-down, active high, asynchronous, and high while the supply ramps

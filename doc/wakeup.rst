@@ -28,8 +28,8 @@ state. After pd falls and two clock edges of synchronisation, the sequencer coun
 
 At release the loop must remove the uncorrected average photocurrent and the correction
 of the forward mismatch, which power-down erased too. With the resistors bypassed the
-loop settles with R_b C / (1 + T0). T0 spans 8.4 to 35 over the corners and
-crossings (make corners at commit 6e4dc37), so one tap cannot serve both ends: a tap short enough to settle the weakest
+loop settles with R_b C / (1 + T0). T0 spans 8.2 to 28 over the corners and
+crossings (make corners at commit 6947005), so one tap cannot serve both ends: a tap short enough to settle the weakest
 loop lets the strongest one track the pattern, and the capacitors then keep the running
 average of the last bypassed time constants, which decays only with the normal loop.
 The deep step settles the bulk of the error quickly. The partial step triples the time
@@ -49,39 +49,73 @@ was one short (note Bypass steps one clock longer than documented). The wakeup_m
 bench runs one release against a reference with the same mismatch sample. Both run with
 the tia, gm and lpf extracted.
 
-One extracted pair of 2.5 µs transients takes about 11 minutes of one core at tt, and the
-wakeup deck's four transients about 22 minutes. CI therefore runs two mismatch samples at
-ss_cold and ff_hot, the locked corners of the highest and the lowest loop gain, and make
-mismatch runs five samples at each locked corner.
+Each transient is its own ngspice run, and each record ends 1.3 µs after its own release
+(the 1 µs limit and the 300 ns settled window), the reference at the latest release's
+end. In make extremes at commit 72bf6a2, with up to 16 runs sharing the 8 cores (make
+mismatch alongside), one transient took 6 to 13 minutes of wall time. CI runs two mismatch samples at ss_cold and
+ff_hot, the locked corners of the highest and the lowest loop gain, and make mismatch
+runs five samples at each locked corner.
 
-.. list-table:: make mismatch at commit 81e40bb, five samples a corner, wake-up time in ns
+.. list-table:: make mismatch at commit 72bf6a2, five samples a corner, wake-up time in ns
    :header-rows: 1
 
    * - Corner
      - Least
      - Greatest
    * - tt
-     - 240
-     - 325
+     - 332
+     - 377
    * - ss_cold
-     - 222
-     - 455
+     - 302
+     - 337
    * - ss_hot
-     - 222
-     - 317
+     - 287
+     - 345
    * - ff_hot
-     - 325
-     - 350
+     - 345
+     - 582
+
+Long release
+------------
+
+In power-down ina is held at the replica's level, within 10 mV of its active level at
+every corner (hold_error row), and both filter capacitors sit at vss. After release their
+common mode returns through the bypass taps and finally through about 10 MΩ and 16 pF, so
+the gm pair's gates sit below their operating point for hundreds of µs. make release runs
+one release at ss_cold, the corner of the largest hold error before the bias was repaired,
+with 15 µA of average light, from pd falling at 200 ns to 500 µs at a 10 ns step. The eye
+amplitude comes from the ac bench's 10 MHz transimpedance at the same corner.
+
+.. list-table:: make release at commit 6947005, ss_cold
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Largest deviation of outp - outn from its value at 500 µs, after the partial step
+     - 7.84 mV, 1.19% of the 658 mV eye amplitude, at 0.89 µs
+   * - Filter common mode at 500 µs
+     - 0.263 V
+   * - Filter common mode within 10 mV of that level from
+     - 385 µs after release
+   * - Drift of the common mode over the last 50 µs
+     - 3.7 mV
+   * - Run time of the transient
+     - 420 s of one core
+
+The differential output stays within 1.2% of the eye amplitude of its settled value while
+the common mode returns, against the 10% that would call for a common-mode precharge, so
+the filter has none. The largest deviation comes at the end of the partial step itself;
+every later one, while the common mode returns, is smaller.
 
 The two extreme cases run by make extremes. The fastest bypassed loop is ff at 1.62 V
 and -40 °C with high passives (the kit moves res and cap together, so res high with cap
 low, the architecture's harder case, is not a corner signoff can set). The slowest is ff
 at 1.62 V and 85 °C with low passives, with a bench-side current of ±9 µA into inb for a
 3σ forward offset. That current is 15 µA times three sigma of the signed dark offset over
-the mean lit offset at that corner (1.35 mV and 7.2 mV over 30 samples, signoff sim of
-the offset bench at commit 9ed36e1).
+the mean lit offset at that corner: 3.46 mV and 6.85 mV over 30 samples in make corners at
+commit 6947005, which gives 7.6 µA, so ±9 µA still covers it.
 
-.. list-table:: make extremes at commit c33c9b9 (only the datasheet's text uncommitted), wake-up time in ns
+.. list-table:: make extremes at commit 72bf6a2, wake-up time in ns
    :header-rows: 1
 
    * - Case
@@ -89,23 +123,23 @@ the offset bench at commit 9ed36e1).
      - Average highest
      - Average lowest
    * - fastest bypassed loop
-     - 242
-     - 390
-     - 217
+     - 325
+     - 317
+     - 445
    * - slowest, +9 µA at inb
-     - 370
-     - 365
-     - 522
+     - 577
+     - 472
+     - 820
    * - slowest, -9 µA at inb
-     - 215
-     - 212
-     - 217
+     - 275
+     - 272
+     - 267
 
 The worst case is the slowest bypassed loop with the forward offset's sign that adds to
 the average photocurrent, released where the pattern's running average is lowest, at
-522 ns against the specification's 1 µs. This run places the end of the partial step
-where intended (clock edge 18) and uses the TIA with its tails and loads at four times
-the first area. The earlier run at commit 9ed36e1, with the first TIA and the partial
-step ending one clock late, gave 462 ns in the same case. The wake-up figures at the
-locked corners with the present netlist are in the README's results table, and those at
-the crossings in Figures at the corners and crossings.
+820 ns against the specification's 1 µs. The same case gave 522 ns at commit c33c9b9,
+before the bias was repaired; the repaired bias moves every block's current (the op
+bench's block currents), and with them T0 and the forward offset that the loop must
+remove at release. The wake-up figures at the locked corners
+with the present netlist are in the README's results table, and those at the crossings
+in Figures at the corners and crossings.

@@ -382,6 +382,17 @@ BENCHES = {
 }
 
 
+def print_figures(program, figures):
+    """Each figure as 'name = value' for signoff; one that is not finite fails the bench."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{program}: {name} is {value}", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv):
     if not 1 <= len(argv) <= 2 or argv[0] not in BENCHES:
         print(f"usage: python3 -m flume_rx.measure {{{','.join(BENCHES)}}} [FOLDER]",
@@ -399,17 +410,7 @@ def main(argv):
         print(f"measure {bench}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"measure {bench}: {name} is {value}", file=sys.stderr)
-            return 1
-
-    for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(f"measure {bench}", figures)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 from pathlib import Path
@@ -75,13 +74,7 @@ def main(argv):
     except (ReleaseError, RunError, WaveError, MeasureError) as error:
         print(f"release: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"release: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures("release", figures)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import shutil
@@ -94,13 +93,7 @@ def main(argv):
     except (WakeupError, RunError, WaveError, MeasureError, FileNotFoundError) as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"wakeup: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures("wakeup", figures)
 
 
 if __name__ == "__main__":

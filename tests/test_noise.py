@@ -121,21 +121,14 @@ def test_no_summary(run):
         noise.measure(run)
 
 
-def test_generator_without_device(run):
-    edit(run / "noise_split.raw", "v(onoise_total_rbias)", "v(onoise_total_rbiss)")
-    with pytest.raises(NoiseError, match="no device total"):
-        noise.measure(run)
-
-
-def test_unknown_tia_device(run):
-    edit(run / "cells.spice", "X4 inb vbcg outb vss", "X9 inb vbcg outb vss")
-    with pytest.raises(NoiseError, match="no instance x4 in subcircuit tia"):
-        noise.measure(run)
-
-
-def test_no_dut(run):
-    edit(run / "run.sp", "xdut vdd", "xcore vdd")
-    with pytest.raises(NoiseError, match="no instance xdut"):
+@pytest.mark.parametrize("name, old, new, message", [
+    ("noise_split.raw", "v(onoise_total_rbias)", "v(onoise_total_rbiss)", "no device total"),
+    ("cells.spice", "X4 inb vbcg outb vss", "X9 inb vbcg outb vss", "no instance x4 in subcircuit tia"),
+    ("run.sp", "xdut vdd", "xcore vdd", "no instance xdut"),
+], ids=["generator without device", "unknown tia device", "no dut"])
+def test_broken_run(run, name, old, new, message):
+    edit(run / name, old, new)
+    with pytest.raises(NoiseError, match=message):
         noise.measure(run)
 
 
