@@ -26,8 +26,8 @@ The reference current never passes a switch. It enters the ina replica (m1's len
 finger, on the hold resistor) in both states, and a matched copy of the replica passes it
 to a wide pfet diode on vdd (pc). Every line is a copy of pc into a diode of the length of
 the devices it feeds: nb (l=1, main amplifier tails), nbs (l=0.5, buffer sinks), nbt (l=2,
-TIA tails) and pb (gm tail, through an l=1 nfet). The TIA tails are 20 units, 400 µA, the
-current at which the signed-off receiver met its rows. Power-down acts on the distributed lines
+TIA tails) and pb (gm tail, through an l=1 nfet). The TIA tails are 20 units, 400 µA
+nominal, about the current at which the signed-off receiver met its rows. Power-down acts on the distributed lines
 only: pulls on nb, nbs, nbt, pb, pc and vbcg, and a pfet pass switch between the replica's
 gate and vbcg, whose source at rgate has vdd less about 1.2 V of gate drive.
 
@@ -35,4 +35,68 @@ Every bench takes ibias from ref_mirror, a pfet mirror (w=40, l=2) on its own ra
 corner's vdd, and the op bench prints vdd - v(ibias) in both states. The planted fault
 reference_switch puts the switch back and is caught by the reference_headroom row.
 
-FIGURES_REFERENCE
+.. list-table:: Reference from the bench's pfet mirror (make corners at commit 6947005)
+   :header-rows: 1
+
+   * - Corner
+     - vdd - v(ibias) active (V)
+     - vdd - v(ibias) in power-down (V)
+     - Reference (µA)
+     - TIA tail (µA)
+     - gm tail (µA)
+   * - tt
+     - 0.640
+     - 0.640
+     - 19.8
+     - 386
+     - 270
+   * - ss_cold
+     - 0.345
+     - 0.345
+     - 19.7
+     - 356
+     - 229
+   * - ss_hot
+     - 0.379
+     - 0.379
+     - 19.7
+     - 383
+     - 275
+   * - ff_hot
+     - 0.934
+     - 0.936
+     - 20.0
+     - 398
+     - 293
+   * - ff, 1.62 V, 85 °C, low passives
+     - 0.579
+     - 0.579
+     - 19.8
+     - 376
+     - 267
+   * - ff, 1.62 V, -40 °C, high passives
+     - 0.426
+     - 0.426
+     - 19.7
+     - 344
+     - 215
+   * - ss, 1.98 V, 85 °C, low passives
+     - 0.858
+     - 0.859
+     - 19.9
+     - 403
+     - 301
+   * - ss, 1.62 V, -40 °C, low passives
+     - 0.461
+     - 0.461
+     - 19.7
+     - 354
+     - 224
+   * - ff, 1.98 V, 85 °C, high passives
+     - 0.809
+     - 0.813
+     - 19.9
+     - 410
+     - 302
+
+The reference_headroom row asks for at least 0.3 V; the lowest is 0.345 V at ss_cold.

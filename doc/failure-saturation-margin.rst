@@ -30,4 +30,40 @@ copies of the devices beside the extracted core (the extracted devices are renum
 the copies carry each device's terminals, width and length). The saturation_margin row
 asks for at least 50 mV.
 
-FIGURES_SAT
+.. list-table:: Smallest vds - vdsat (make corners at commit 6947005)
+   :header-rows: 1
+
+   * - Corner
+     - DC at 0, 15 and 30 µA (mV)
+     - Eye's two levels (mV)
+   * - tt
+     - 183
+     - 181
+   * - ss_cold
+     - 130
+     - 62
+   * - ss_hot
+     - 87
+     - 58
+   * - ff_hot
+     - 105
+     - 103
+   * - ff, 1.62 V, 85 °C, low passives
+     - 109
+     - 107
+   * - ff, 1.62 V, -40 °C, high passives
+     - 62
+     - 62
+   * - ss, 1.98 V, 85 °C, low passives
+     - 95
+     - 92
+   * - ss, 1.62 V, -40 °C, low passives
+     - 58
+     - 59
+   * - ff, 1.98 V, 85 °C, high passives
+     - 214
+     - 211
+
+The lowest is 58 mV at ss_hot, on a buffer sink while its output is at the eye's low level,
+and 58 mV at ss, 1.62 V, -40 °C with low passives, on the gm tail (the meas lines of the op
+bench's log, one per device in the order of its list).

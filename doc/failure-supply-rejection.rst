@@ -38,4 +38,36 @@ moves about 0.07 V and ina about 0.09 V per volt of vdd at every corner (ac prob
 vbcg and ina added to the psrr bench's deck, at commit 6947005). That sets the peak near
 15 MHz at ff_hot and at the 1.62 V crossings.
 
-FIGURES_PSRR
+.. list-table:: Supply rejection, output per volt of vdd referred to the input (make corners at commit 6947005)
+   :header-rows: 1
+
+   * - Corner
+     - Largest, 10 kHz to 400 MHz (µA/V)
+     - At (MHz)
+   * - tt
+     - 4.93
+     - 126
+   * - ss_cold
+     - 5.35
+     - 13.8
+   * - ss_hot
+     - 4.68
+     - 95.9
+   * - ff_hot
+     - 7.79
+     - 18.3
+   * - ff, 1.62 V, 85 °C, low passives
+     - 6.45
+     - 115
+   * - ff, 1.62 V, -40 °C, high passives
+     - 6.29
+     - 13.8
+   * - ss, 1.98 V, 85 °C, low passives
+     - 6.03
+     - 18.3
+   * - ss, 1.62 V, -40 °C, low passives
+     - 6.23
+     - 14.5
+   * - ff, 1.98 V, 85 °C, high passives
+     - 6.89
+     - 100

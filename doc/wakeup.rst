@@ -51,8 +51,10 @@ the tia, gm and lpf extracted.
 
 Each transient is its own ngspice run, and each record ends 1.3 µs after its own release
 (the 1 µs limit and the 300 ns settled window), the reference at the latest release's
-end. In make extremes at commit 72bf6a2, with up to 16 runs sharing the 8 cores (make
-mismatch alongside), one transient took 6 to 13 minutes of wall time. CI runs two mismatch samples at ss_cold and
+end. The transient's step is capped at 100 ps. At tt that gives wake times within 0.04 ns of a
+50 ps cap (signoff sim of the wakeup bench at tt, against the CI run of ee01eee), and one
+transient takes under 2 minutes of one core. make extremes and make mismatch at commit
+72bf6a2 ran with the 50 ps cap. CI runs two mismatch samples at ss_cold and
 ff_hot, the locked corners of the highest and the lowest loop gain, and make mismatch
 runs five samples at each locked corner.
 
