@@ -149,7 +149,7 @@ final CI run gives.
      - moderate
      - One shared reference for the nominal and phase runs, and the near-3σ and crossing
        cases as recorded make targets.
-     - CI's own time. One extracted wake-up pair takes about 11 minutes of one core, so
+     - CI's own time. One extracted wake-up pair takes about 4 minutes of one core, so
        CI runs two mismatch samples at ss_cold and ff_hot, and make mismatch, make
        extremes and make corners run the rest.
    * - 17
@@ -205,7 +205,9 @@ final CI run gives.
        harmless.
      - make release, one release to 500 µs at ss_cold, recorded in the Wake-up note.
 
-       PLACEHOLDER: result of make release.
+       make release at commit 6947005: outp - outn stays within 1.2% of the eye
+       amplitude of its value at 500 µs, and the filter's common mode is within 10 mV of
+       its final level from 385 µs, so the filter has no precharge.
    * - 22
      - With 15 µA of light at ss_cold, outp - outn moves 0.77 V per volt of vdd between
        100 kHz and 1 MHz, because vbcg follows vdd and ina's 10 kΩ bench path turns that
