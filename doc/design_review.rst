@@ -4,13 +4,13 @@ Design review
 Each row is a fault of the receiver's design shown by a worked case, with the case, its
 severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 16
 concern the receiver as it was first built, rows 17 to 26 the signed-off receiver, and
-rows 27 to 31 the four-channel array and the macro's top level, which are not built yet.
+rows 27 to 31 the plan for the four-channel array and the macro's top level. Rows 27, 28
+and 30 wait for those, which are not built yet.
 
 Figures of the locked corners are in the README's results table and in the datasheet's
 Electrical characteristics, which name the sign-off run that made them. Figures of the
 crossings are in Figures at the corners and crossings, and the recorded wake-up runs are
-in the Wake-up note. A line that begins with PLACEHOLDER stands for a figure that the
-final CI run gives.
+in the Wake-up note.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +164,7 @@ final CI run gives.
        states at every corner, and the planted fault tests/faults/reference_switch.patch,
        which puts the switch back and is caught by that row.
 
-       PLACEHOLDER: worst reference_headroom of the final CI run.
+       CI of 4fdb362: 0.345 V at ss_cold, the lowest of the four corners.
    * - 18
      - The TIA tails are l=2 copies of an l=1 reference, so each carries about 402 µA
        instead of 300 µA at tt, and the gm tail carries 194 µA at ss_cold with 0.145 V
@@ -184,7 +184,7 @@ final CI run gives.
      - saturation_margin row (op bench), smallest vds - vdsat of at least 50 mV at 0, 15
        and 30 µA at every corner.
 
-       PLACEHOLDER: worst saturation_margin of the final CI run.
+       CI of 4fdb362: 57.5 mV at ss_hot, a buffer sink at the eye's low level.
    * - 20
      - ina in power-down differs from its active level by +20, +163, +56 and -37 mV at
        tt, ss_cold, ss_hot and ff_hot. After release the 10 nF recharges through 10 kΩ,
@@ -195,7 +195,8 @@ final CI run gives.
      - hold_error row (op bench, beside the power-down current), at most 10 mV, and the
        long release of make release.
 
-       PLACEHOLDER: worst hold_error of the final CI run.
+       CI of 4fdb362: 8.8 mV at ss_cold. The crossings are within 9.0 mV (make
+       corners at commit 6947005).
    * - 21
      - Both 16 pF filter capacitors go to 0 V in power-down, and the common mode returns
        through 100 kΩ, 300 kΩ and 10 MΩ, so the gm gates sit 0.4 to 0.6 V off their
@@ -219,7 +220,7 @@ final CI run gives.
      - supply_rejection row (psrr bench), at most 10 µA/V input-referred from 10 kHz to
        400 MHz at every corner.
 
-       PLACEHOLDER: worst supply_rejection of the final CI run.
+       CI of 4fdb362: 7.8 µA/V at ff_hot, near 18 MHz.
    * - 23
      - ``make`` stops on a fresh clone with "no file build/layout/tia.gds", because eye
        did not depend on the layouts and CI never ran ``make``.
@@ -253,7 +254,8 @@ final CI run gives.
      - offset_lit row (offset bench), at most 5 mV over the mismatch samples, and the
        datasheet's lit offset as a share of the eye amplitude.
 
-       PLACEHOLDER: worst offset_lit of the final CI run.
+       CI of 4fdb362: 9.1 mV at ss_hot, missed at every corner, about 2% of the eye
+       amplitude. The stretch row is on the pending list.
    * - 27
      - A shared nb line starves the running channels when one wakes. Each channel puts
        about 9 pF of nfet gate on nb, and waking pulls about 4 pC back, 27 µA for 150 ns
@@ -277,7 +279,9 @@ final CI run gives.
        mismatch wake-ups and long cases in recorded make targets.
      - CI's own time, with the wake-up benches running one transient per ngspice run.
 
-       PLACEHOLDER: time of the final CI run on 8 cores.
+       CI of 4fdb362 took 22.7 minutes on 8 cores, from a clean clone with an empty
+       HOME. The wake-up transients, capped at 100 ps steps, take under 2 minutes of one
+       core each.
    * - 30
      - The stock flow synthesises the sequencer itself, buffers every port and adds
        clock-tree cells, so LVS of the top level against the netlist from Yosys would
@@ -295,4 +299,4 @@ final CI run gives.
        discharged, and the long release shows its common-mode recovery harmless.
      - hold_error and pd_current in one bench (op), and make release.
 
-       PLACEHOLDER: pd_current at ff_hot of the final CI run.
+       CI of 4fdb362: 2.27 µA at ff_hot, and a hold error of 8.6 mV there.
