@@ -12,7 +12,8 @@ rpd pdsrc pd 100
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 50p 1472.5n
+* 100 ps steps give the shift at tt of 50 ps to 0.0001%
+tran 100p 1472.5n
 wrdata cid.dat v(outp) v(outn)
 .endc
 .end

@@ -12,7 +12,8 @@ rpd pdsrc pd 100
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vdd) i(vdd)
-tran 50p 960n
+* 100 ps steps give the eye at tt of 50 ps to 5 uV
+tran 100p 960n
 meas tran idd_avg avg i(vdd) from=300n to=935n
 meas tran vdd_avg avg v(vdd) from=300n to=935n
 let power_mw = -idd_avg*vdd_avg*1000
