@@ -158,7 +158,7 @@ foreach x {26.52 27.52 28.52 29.52} {
 stack 30.52 2.25
 rect metal1 26.155 2.66 31.46 2.95
 stack 31.3 2.8
-hwire metal2 31.3 $width 2.8
+rect metal2 31.14 2.64 $width 2.96
 
 # substrate tap rows under the diode rows, tied to the right side of the ring
 foreach {y1 y2} {7.4 7.8 13.3 13.7} {
@@ -405,12 +405,12 @@ stack 37.82 33.3
 vwire metal3 37.82 33.3 38.6
 
 # lines to the left and right edges between the mirror rows
-hwire metal2 0 28.52 36.84
+rect metal2 0 36.68 28.68 37.0
 via2 28.52 36.84
-hwire metal2 0 37.82 38.6
+rect metal2 0 38.44 37.98 38.76
 via2 29.52 38.6
 via2 37.82 38.6
-hwire metal2 27.52 $width 39.4
+rect metal2 27.36 39.24 $width 39.56
 via2 27.52 39.4
 
 # substrate ring
