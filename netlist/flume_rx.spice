@@ -24,4 +24,11 @@ cwoutp outp vss 30f
 cwoutn outn vss 30f
 cwfiltp filtp vss 30f
 cwfiltn filtn vss 30f
+
+* estimated loads of the bias lines, which run from bias to every block
+cwnb nb vss 40f
+cwnbs nbs vss 20f
+cwnbt nbt vss 20f
+cwpb pb vss 20f
+cwvbcg vbcg vss 20f
 .ends flume_rx_core
