@@ -1,5 +1,5 @@
 # make: layouts, sequencer netlist, stimulus and the typical PRBS7 eye with its plot
-# make layout: tia, gm and lpf drawn from layout/*.tcl into build/layout
+# make layout: tia, gm, lpf, ma, buf and bias drawn from layout/*.tcl into build/layout
 # make check: layouts, pytest, signoff run on each configuration, pending list
 # make corners: every bench at the locked corners and the crossings, outside CI, into doc/corners.rst
 # make extremes: wake-up at the fastest and slowest bypassed loop, outside CI, into build/extremes

@@ -153,6 +153,16 @@ The transimpedance rises 2.8 to 8.3% above its 10 MHz value between 100 and 160 
 turns the loop's correction late. The baseline shift after 100 identical digits stays
 under 0.18% of the eye amplitude in the same run.
 
+.. figure:: psrr.png
+
+   Supply rejection referred to the input at the four corners
+
+A ripple on vdd reaches the output through the inputs' levels, which follow vbcg and the
+input devices' drain-induced barrier lowering, and the photodiode's 10 kΩ bias path turns
+a movement of ina into a current into one input only. The plateau below 1 MHz is what the
+replica's correction leaves of the barrier lowering. Above it the supply also couples
+into vbcg itself. The row asks for at most 10 µA/V from 10 kHz to 400 MHz.
+
 .. figure:: eye_tt.png
 
    PRBS7 eye at 400 Mb/s, tt
@@ -280,11 +290,31 @@ transistor-level loop gain of its block runs.
 Layout
 ------
 
-The TIA, the transconductor and the loop filter are drawn in Magic from the kit's device
-generators, as Floorplan and matching describes. Their bounding boxes from make layout
-at commit 589986c are 1,933 µm², 2,275 µm² and 20,776 µm². The main amplifier, the buffers and the bias are not drawn yet, and the
-sequencer is routed on its own by the stock flow but not yet placed beside the core.
+Every analog block is drawn in Magic from the kit's device generators, as Floorplan and
+matching describes.
+
+.. list-table:: Drawn blocks, area of each block's own configuration (CI of 6b81f2b)
+   :header-rows: 1
+
+   * - Block
+     - Area (µm²)
+   * - tia
+     - 1,933
+   * - gm
+     - 2,275
+   * - lpf
+     - 20,776
+   * - ma
+     - 2,490
+   * - buf
+     - 1,216
+   * - bias
+     - 2,083
+
+The six blocks take 30,773 µm² of the macro's 0.035 mm² budget before routing. The
+sequencer is routed on its own by the stock flow, and the top level that places it beside
+the blocks is not drawn yet, so the macro has no GDS, LEF or extracted netlist yet.
 
 .. figure:: core_layout.png
 
-   The drawn core: tia, gm and lpf
+   The drawn blocks at one scale

@@ -1,16 +1,21 @@
 Floorplan and matching
 ======================
 
-The analog core that sets the receiver's offset and bandwidth is drawn: the TIA, the
-loop's transconductor and the loop filter. Each block is one Magic Tcl script in layout/
-that places the kit's device generators, wires them with explicit paths and vias, labels
-every port on metal in the top cell and writes build/layout/CELL.gds (``make layout``).
-The main amplifier, the buffers and the bias stay schematic with estimated wire loads.
+Every analog block of the receiver is drawn: the TIA, the loop's transconductor, the loop
+filter, the main amplifier, the buffers and the bias. Each block is one Magic Tcl script
+in layout/ that places the kit's device generators, wires them with explicit paths and
+vias, labels every port on metal in the top cell and writes build/layout/CELL.gds
+(``make layout``). The top level, which places them with the routed sequencer, is not
+drawn yet.
 
-Every bench of the receiver simulates the three drawn blocks extracted together
-(capacitance only), with the top level's estimated wire loads between the blocks. Each
-drawn block also has a configuration of its own in signoff/ with DRC in both decks, LVS
-and one row on the block alone.
+Every bench of the receiver simulates the TIA, the transconductor and the loop filter
+extracted together (capacitance only), with the top level's estimated wire loads between
+the blocks and on the bias lines. The main amplifier, the buffers and the bias are
+simulated there from their schematics, which state each device as drawn, because with
+all six extracted the receiver's CI run took 30.4 minutes on 8 cores against its 25, and
+the planted faults that edit the bias schematic no longer reached the benches (CI of
+6b81f2b). Each drawn block also has a configuration of its own in signoff/ with DRC in
+both decks, LVS and rows on the block alone.
 
 .. list-table::
    :header-rows: 1
@@ -42,9 +47,33 @@ and one row on the block alone.
        that leave one and three segments in
      - pole frequency
      - 20,776 µm² (2 x 9,000 µm² budget)
+   * - ma
+     - Each pair as dummy A B B A dummy on one diffusion of 2-finger units; the four loads
+       in one row between dummy resistors (r2p r1p r1n r2n); the tails as four rows of
+       10/1 fingers with end dummies, facing in pairs across a shared nb bar over tap rows;
+       the signal path across the top, inputs on the left edge and outputs on the right
+     - differential gain at 10 MHz
+     - 2,490 µm²
+   * - buf
+     - The sinks in two common-centroid rows of 10/0.5 fingers (p n n p over n p p n) with
+       end dummies, their gates on one nbs bar between the rows; the followers, the pfet
+       drain switches in one n-well and the pull-downs in a centre column, the n side
+       mirrored from the p side; inputs on the bottom edge, outputs on the top
+     - gain at 10 MHz into the next stage
+     - 1,216 µm²
+   * - bias
+     - The four pfet mirrors on pc in one n-well as two rows of 10 µm fingers placed
+       a b c d d c b a over the reverse, so they share one centroid; the nfet diodes with
+       end dummies over tap rows; the replica and its copy side by side with vertical
+       fingers as the TIA's inputs; the hold and copy resistors as four matched segments
+       each in one field; lines leave on the edges toward the blocks they feed
+     - unit current of each line (nb, nbs, nbt, pb)
+     - 2,083 µm²
 
-The area of each block is the figure of its own configuration in CI's run of commit
-6e4dc37. The lpf is 15% over
+The area of each block is the figure of its own configuration, in CI's run of commit
+6e4dc37 for tia, gm and lpf and in each block's signoff run at its first drawing for ma,
+buf and bias. The tails of the main amplifier (1,200 µm² of gate at l=1) and the pfet
+mirror rows of the bias set those two blocks' size. The lpf is 15% over
 its budget because the 3 x 3 MIM array (96.8 µm by 93.6 µm) and the resistor field
 (83.7 µm by 105.3 µm) differ in shape, so the overlay covers about 98.5 µm by 105.5 µm a
 half. The core (tia, gm and lpf) stays under its 0.025 mm² budget.

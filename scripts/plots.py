@@ -6,7 +6,8 @@ from pathlib import Path
 
 SIZE = (6.4, 4.0)
 DPI = 100
-CORE = ("tia", "gm", "lpf")
+DRAWN = ("tia", "gm", "lpf", "ma", "buf", "bias")
+COLUMN = ("gm", "tia", "bias", "ma", "buf")
 GAP_UM = 16
 MARGIN = 0.03
 BLOCK_PIXELS = 900
@@ -189,6 +190,29 @@ def plot_ac(folders, path, name):
     save(figure, path, name)
 
 
+def plot_psrr(folders, path, name):
+    import numpy as np
+
+    from flume_rx import measure
+    from flume_rx.waves import read
+
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, folder in folders.items():
+        frequency, supply = read(Path(folder) / "psrr_supply.dat", 2)
+        zt_frequency, zt = read(Path(folder) / "psrr_zt.dat", 2)
+        figures = measure.psrr(frequency, supply, zt_frequency, zt)
+        label = f"{corner}: {figures['psrr_ua_per_v']:.2f} µA/V at {figures['psrr_peak_khz'] / 1e3:.3g} MHz"
+        axes.loglog(frequency, supply / figures["psrr_zt_ohm"] * 1e6, linewidth=1.2, label=label)
+    axes.axhline(10, color="black", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("|outp - outn| per volt of vdd / Z_t (µA/V)")
+    axes.set_title("Supply rejection referred to the input, 15 µA of light")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8, loc="lower right")
+    save(figure, path, name)
+
+
 def load_wakeup(folder, vdd):
     from flume_rx import measure, stimulus
     from flume_rx.waves import read
@@ -240,29 +264,30 @@ def plot_wakeup(wake, corner, path, name):
 def plot_core(blocks, path, name):
     plt = pyplot()
 
-    # tia over gm, lpf beside
-    size = {cell: blocks[cell][1:] for cell in CORE}
-    column = max(size["tia"][0], size["gm"][0])
-    places = {
-        "gm": ((column - size["gm"][0]) / 2, 0),
-        "tia": ((column - size["tia"][0]) / 2, size["gm"][1] + GAP_UM),
-        "lpf": (column + GAP_UM, 0),
-    }
-    figure, axes = plt.subplots(figsize=SIZE)
-    for cell in CORE:
+    # the smaller blocks in a column, lpf beside it
+    size = {cell: blocks[cell][1:] for cell in DRAWN}
+    column = max(size[cell][0] for cell in COLUMN)
+    places, bottom = {}, 0
+    for cell in COLUMN:
+        places[cell] = ((column - size[cell][0]) / 2, bottom)
+        bottom += size[cell][1] + GAP_UM
+    places["lpf"] = (column + GAP_UM, 0)
+    figure, axes = plt.subplots(figsize=(SIZE[0], SIZE[0]))
+    for cell in DRAWN:
         picture, width, height = blocks[cell]
         left, bottom = places[cell]
         margin = (MARGIN * width, MARGIN * height)
         axes.imshow(plt.imread(picture), interpolation="antialiased", extent=(
             left - margin[0], left + width + margin[0], bottom - margin[1], bottom + height + margin[1]))
-        axes.text(left + width / 2, bottom + height + 3, f"{cell}, {width:.1f} x {height:.1f} µm", ha="center",
-                  va="bottom", fontsize=8)
+        axes.text(left + width / 2, bottom + height + 1.5, f"{cell}, {width:.1f} x {height:.1f} µm", ha="center",
+                  va="bottom", fontsize=7)
     axes.set_xlim(-4, column + GAP_UM + size["lpf"][0] + 4)
-    axes.set_ylim(-4, max(size["gm"][1] + GAP_UM + size["tia"][1], size["lpf"][1]) + 16)
+    top = sum(size[cell][1] + GAP_UM for cell in COLUMN)
+    axes.set_ylim(-4, max(top, size["lpf"][1]) + 16)
     axes.set_aspect("equal")
     axes.set_xlabel("µm")
     axes.set_ylabel("µm")
-    axes.set_title("Drawn core (tia, gm and lpf) at one scale", fontsize=10)
+    axes.set_title("Drawn blocks at one scale", fontsize=10)
     save(figure, path, name, colours=64)
 
 
@@ -307,10 +332,14 @@ def datasheet(run, out, name):
     plot_eye(eyes[tables.TYPICAL], tables.TYPICAL, out / "eye_tt.png", name)
     plot_eye(eyes[worst], worst, out / "eye_worst.png", name)
     plot_ac(ac, out / "zt.png", name)
+    psrr = {corner: run / "spec" / "psrr" / corner for corner in order if (run / "spec" / "psrr" / corner).is_dir()}
+    if not psrr:
+        raise PlotError(f"{run}/spec/psrr: no corner was run")
+    plot_psrr(psrr, out / "psrr.png", name)
     plot_wakeup(wake, longest, out / "wakeup.png", name)
     with tempfile.TemporaryDirectory() as scratch:
         blocks = {}
-        for cell in CORE:
+        for cell in DRAWN:
             picture = Path(scratch) / f"{cell}.png"
             blocks[cell] = (picture, *draw_block(run / "cells" / cell / "flat.gds", picture))
             (out / f"{cell}_layout.png").write_bytes(picture.read_bytes())

@@ -24,14 +24,16 @@ number of clock cycles after power-down is released.
 
 ## Results
 
-The TIA, the transconductor and the loop filter are drawn (Floorplan and matching). Every
-bench of the receiver simulates the three extracted together (capacitance only), with the
-estimated wire loads of the top level between them, while the main amplifier, the buffers
-and the bias stay schematic with estimated wire loads, so signoff's Status column reads
-"on the schematic" for every row of the receiver. A row that is not met, or a part not
-yet built, is listed in signoff/pending. The drawn blocks' own rows (the TIA's
-single-input transimpedance, the transconductance and the filter pole) are judged with
-DRC and LVS in signoff/tia.toml, gm.toml and lpf.toml.
+Every analog block is drawn (Floorplan and matching). Every bench of the receiver
+simulates the TIA, the transconductor and the loop filter extracted together (capacitance
+only), with the estimated wire loads of the top level between the blocks and on the bias
+lines, while the main amplifier, the buffers and the bias are simulated from schematics
+that state each device as drawn, so signoff's Status column reads "on the schematic" for
+every row of the receiver. The top level is not drawn yet. A row that is not met, or a
+part not yet built, is listed in signoff/pending. The drawn blocks' own rows (the TIA's
+single-input transimpedance, the transconductance, the filter pole, the main amplifier's
+gain, the buffers' gain and the bias lines' unit currents) are judged with DRC and LVS in
+signoff/tia.toml, gm.toml, lpf.toml, ma.toml, buf.toml and bias.toml.
 
 The Python model (flume_rx/model.py) takes its parameters from block simulations at each
 corner and is compared with a transistor eye at the same corner. The sequencer has a
