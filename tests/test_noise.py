@@ -28,10 +28,21 @@ TOTAL = math.sqrt(sum(value ** 2 for value in SPLIT.values()))
 TRANSISTORS = math.sqrt(TOTAL ** 2 - SPLIT["poly"] ** 2)
 
 
+def write_raw(folder):
+    rows = [line.split() for line in (CASE / "noise_split.txt").read_text().splitlines()
+            if line and not line.startswith("#")]
+    lines = ["Title: * noise split case", "Date: none", "Command: ngspice-45", "Plotname: Integrated Noise",
+             "Flags: real", f"No. Variables: {len(rows)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind, _) in enumerate(rows)]
+    lines += ["Values:"] + [(" 0" if index == 0 else "") + "\t" + value for index, (_, _, value) in enumerate(rows)]
+    (folder / "noise_split.raw").write_text("\n".join(lines) + "\n")
+
+
 @pytest.fixture
 def run(tmp_path):
     folder = tmp_path / "run"
-    shutil.copytree(CASE, folder)
+    shutil.copytree(CASE, folder, ignore=shutil.ignore_patterns("noise_split.txt"))
+    write_raw(folder)
     return folder
 
 
@@ -41,8 +52,8 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new, 1))
 
 
-def test_known_split():
-    figures = noise.measure(CASE)
+def test_known_split(run):
+    figures = noise.measure(run)
     for group, value in SPLIT.items():
         assert figures[f"in_rms_{group}_ua"] == pytest.approx(value, rel=1e-9), group
     assert figures["in_rms_transistors_ua"] == pytest.approx(TRANSISTORS, rel=1e-9)
