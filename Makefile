@@ -42,7 +42,7 @@ $(SEQ)/seq_ic.spice: $(SEQ)/seq_state.txt $(SEQ)/seq.spice scripts/seq_idle.py
 
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/procs.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null

@@ -2,22 +2,7 @@
 box values 0 0 0 0
 load bias
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+source layout/procs.tcl
 
 proc stack {x y} {
     via1 $x $y
@@ -30,22 +15,6 @@ proc hwire {layer x1 x2 y} {
 
 proc vwire {layer x y1 y2} {
     rect $layer [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
-}
-
-proc device {type params} {
-    return [magic::gencell_makecell sky130::$type \
-        {*}[dict merge [sky130::${type}_defaults] $params]]
-}
-
-proc place {cell name x y} {
-    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-    identify $name
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
 }
 
 # a device with its gate contacted on one side only sits off its origin; place by the diffusion's centre

@@ -2,38 +2,7 @@
 box values 0 0 0 0
 load tia
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc device {type params} {
-    return [magic::gencell_makecell sky130::$type \
-        {*}[dict merge [sky130::${type}_defaults] $params]]
-}
-
-proc place {cell name x y} {
-    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-    identify $name
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
+source layout/procs.tcl
 
 # device cells
 set input_unit [device sky130_fd_pr__nfet_01v8 {w 8 l 0.15 nf 2 guard 0}]
