@@ -168,6 +168,14 @@ def plot_eye(eye, title, path, name):
     save(figure, path, name)
 
 
+def finish_sweep(axes, ylabel, title, legend):
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8, loc=legend)
+
+
 def plot_ac(folders, path, name):
     import numpy as np
 
@@ -182,11 +190,7 @@ def plot_ac(folders, path, name):
         label = (f"{corner}: {figures['zt_dbohm']:.1f} dBΩ, {figures['f_low_khz']:.1f} kHz "
                  f"to {figures['f_high_mhz']:.0f} MHz")
         axes.semilogx(frequency, 20 * np.log10(zt), linewidth=1.2, label=label)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|outp - outn| / I_ph (dBΩ)")
-    axes.set_title("Differential transimpedance at each corner")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8, loc="lower center")
+    finish_sweep(axes, "|outp - outn| / I_ph (dBΩ)", "Differential transimpedance at each corner", "lower center")
     save(figure, path, name)
 
 
@@ -205,11 +209,8 @@ def plot_psrr(folders, path, name):
         label = f"{corner}: {figures['psrr_ua_per_v']:.2f} µA/V at {figures['psrr_peak_khz'] / 1e3:.3g} MHz"
         axes.loglog(frequency, supply / figures["psrr_zt_ohm"] * 1e6, linewidth=1.2, label=label)
     axes.axhline(10, color="black", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|outp - outn| per volt of vdd / Z_t (µA/V)")
-    axes.set_title("Supply rejection referred to the input, 15 µA of light")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8, loc="lower right")
+    finish_sweep(axes, "|outp - outn| per volt of vdd / Z_t (µA/V)",
+                 "Supply rejection referred to the input, 15 µA of light", "lower right")
     save(figure, path, name)
 
 
