@@ -11,7 +11,7 @@ resistively loaded main amplifier and nfet source followers drive outp and outn.
 An average-photocurrent cancellation loop low-pass filters both outputs and returns a
 differential current to the TIA inputs through a pfet transconductor. The filter is a
 10 MΩ poly line with a 16 pF MIM capacitor on each side, which set a lower cutoff of 11.0 to
-17.9 kHz at the locked corners in the CI run of 4fdb362 and hold the baseline through runs
+17.8 kHz at the locked corners in the CI run of 9a72538 and hold the baseline through runs
 of 100 identical digits. A power-down pin turns
 every bias line off, and a small sequencer bypasses the filter resistors in two steps for
 a counted number of clock cycles after power-down is released.
@@ -149,7 +149,7 @@ Typical curves
    Transimpedance against frequency at the four corners
 
 The transimpedance rises 2.8 to 8.3% above its 10 MHz value between 100 and 160 kHz
-(ac bench, CI of 4fdb362). The peak comes from the delay of the filter line, which
+(ac bench, CI of 9a72538). The peak comes from the delay of the filter line, which
 turns the loop's correction late. The baseline shift after 100 identical digits stays
 under 0.18% of the eye amplitude in the same run.
 
@@ -281,7 +281,7 @@ The Python model carries the forward path as one real pole and two pole pairs, t
 cancellation loop with the filter as a 24-section RC line and its bypass taps, a static
 limiter fitted to a DC sweep of the photocurrent from 0 to 30 µA, the lit offset and the
 input-referred noise. Its parameters come from block runs of the receiver at each corner,
-with the drawn core extracted. In the CI run of 4fdb362 its noiseless eye is within
+with the drawn core extracted. In the CI run of 9a72538 its noiseless eye is within
 0.40% of the transistor eye at every locked corner, and its loop gain within 0.6% of the
 transistor-level loop gain of its block runs.
 
@@ -293,7 +293,7 @@ Layout
 Every analog block is drawn in Magic from the kit's device generators, as Floorplan and
 matching describes.
 
-.. list-table:: Drawn blocks, area of each block's own configuration (CI of 6b81f2b)
+.. list-table:: Drawn blocks, area of each block's own configuration (CI of 9a72538)
    :header-rows: 1
 
    * - Block

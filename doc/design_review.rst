@@ -164,7 +164,7 @@ in the Wake-up note.
        states at every corner, and the planted fault tests/faults/reference_switch.patch,
        which puts the switch back and is caught by that row.
 
-       CI of 4fdb362: 0.345 V at ss_cold, the lowest of the four corners.
+       CI of 9a72538: 0.325 V at ss_cold, the lowest of the four corners.
    * - 18
      - The TIA tails are l=2 copies of an l=1 reference, so each carries about 402 µA
        instead of 300 µA at tt, and the gm tail carries 194 µA at ss_cold with 0.145 V
@@ -184,7 +184,7 @@ in the Wake-up note.
      - saturation_margin row (op bench), smallest vds - vdsat of at least 50 mV at 0, 15
        and 30 µA at every corner.
 
-       CI of 4fdb362: 57.5 mV at ss_hot, a buffer sink at the eye's low level.
+       CI of 9a72538: 58.5 mV at ss_hot.
    * - 20
      - ina in power-down differs from its active level by +20, +163, +56 and -37 mV at
        tt, ss_cold, ss_hot and ff_hot. After release the 10 nF recharges through 10 kΩ,
@@ -195,8 +195,8 @@ in the Wake-up note.
      - hold_error row (op bench, beside the power-down current), at most 10 mV, and the
        long release of make release.
 
-       CI of 4fdb362: 8.8 mV at ss_cold. The crossings are within 9.0 mV (make
-       corners at commit 6947005).
+       CI of 9a72538: 9.8 mV at ss_cold and 9.7 mV at ff_hot. Before the bias was drawn
+       the crossings were within 9.0 mV (make corners at commit 6947005).
    * - 21
      - Both 16 pF filter capacitors go to 0 V in power-down, and the common mode returns
        through 100 kΩ, 300 kΩ and 10 MΩ, so the gm gates sit 0.4 to 0.6 V off their
@@ -220,7 +220,7 @@ in the Wake-up note.
      - supply_rejection row (psrr bench), at most 10 µA/V input-referred from 10 kHz to
        400 MHz at every corner.
 
-       CI of 4fdb362: 7.8 µA/V at ff_hot, near 18 MHz.
+       CI of 9a72538: 7.4 µA/V at ff_hot, near 21 MHz.
    * - 23
      - ``make`` stops on a fresh clone with "no file build/layout/tia.gds", because eye
        did not depend on the layouts and CI never ran ``make``.
@@ -254,7 +254,7 @@ in the Wake-up note.
      - offset_lit row (offset bench), at most 5 mV over the mismatch samples, and the
        datasheet's lit offset as a share of the eye amplitude.
 
-       CI of 4fdb362: 9.1 mV at ss_hot, missed at every corner, about 2% of the eye
+       CI of 9a72538: 8.9 mV at ss_hot, missed at every corner, about 2% of the eye
        amplitude. The stretch row is on the pending list.
    * - 27
      - A shared nb line starves the running channels when one wakes. Each channel puts
@@ -279,7 +279,7 @@ in the Wake-up note.
        mismatch wake-ups and long cases in recorded make targets.
      - CI's own time, with the wake-up benches running one transient per ngspice run.
 
-       CI of 4fdb362 took 22.7 minutes on 8 cores, from a clean clone with an empty
+       CI of 9a72538 took 15.7 minutes on 8 cores, from a clean clone with an empty
        HOME. The wake-up transients, capped at 100 ps steps, take under 2 minutes of one
        core each.
    * - 30
@@ -299,4 +299,4 @@ in the Wake-up note.
        discharged, and the long release shows its common-mode recovery harmless.
      - hold_error and pd_current in one bench (op), and make release.
 
-       CI of 4fdb362: 2.27 µA at ff_hot, and a hold error of 8.6 mV there.
+       CI of 9a72538: 2.27 µA at ff_hot, and a hold error of 9.7 mV there.

@@ -70,9 +70,7 @@ both decks, LVS and rows on the block alone.
      - unit current of each line (nb, nbs, nbt, pb)
      - 2,083 µm²
 
-The area of each block is the figure of its own configuration, in CI's run of commit
-6e4dc37 for tia, gm and lpf and in each block's signoff run at its first drawing for ma,
-buf and bias. The tails of the main amplifier (1,200 µm² of gate at l=1) and the pfet
+The area of each block is the figure of its own configuration in the CI run of 9a72538. The tails of the main amplifier (1,200 µm² of gate at l=1) and the pfet
 mirror rows of the bias set those two blocks' size. The lpf is 15% over
 its budget because the 3 x 3 MIM array (96.8 µm by 93.6 µm) and the resistor field
 (83.7 µm by 105.3 µm) differ in shape, so the overlay covers about 98.5 µm by 105.5 µm a
@@ -98,3 +96,12 @@ metal3), which lowers the extracted filter pole by about 4% against the schemati
 
 .. image:: lpf_layout.png
    :width: 40%
+
+.. image:: ma_layout.png
+   :width: 20%
+
+.. image:: buf_layout.png
+   :width: 25%
+
+.. image:: bias_layout.png
+   :width: 20%

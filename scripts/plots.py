@@ -342,7 +342,11 @@ def datasheet(run, out, name):
         blocks = {}
         for cell in DRAWN:
             picture = Path(scratch) / f"{cell}.png"
-            blocks[cell] = (picture, *draw_block(run / "cells" / cell / "flat.gds", picture))
+            # a block that the receiver simulates from its schematic is drawn from its own configuration's run
+            gds = run / "cells" / cell / "flat.gds"
+            if not gds.is_file():
+                gds = run.parent / cell / "cells" / cell / "flat.gds"
+            blocks[cell] = (picture, *draw_block(gds, picture))
             (out / f"{cell}_layout.png").write_bytes(picture.read_bytes())
             save(None, out / f"{cell}_layout.png", name, colours=64)
         plot_core(blocks, out / "core_layout.png", name)
