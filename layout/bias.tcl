@@ -383,19 +383,7 @@ rect metal2 27.36 39.24 $width 39.56
 via2 27.52 39.4
 
 # substrate ring
-foreach {x1 y1 x2 y2} [list 0 0 $width 0.5  0 [expr {$height - 0.5}] $width $height \
-        0 0 0.5 $height  [expr {$width - 0.5}] 0 $width $height] {
-    rect psd $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-}
-foreach {x1 y1 x2 y2} [list 0.165 0.165 [expr {$width - 0.165}] 0.335 \
-        0.165 [expr {$height - 0.335}] [expr {$width - 0.165}] [expr {$height - 0.165}] \
-        0.165 0.165 0.335 [expr {$height - 0.165}] \
-        [expr {$width - 0.335}] 0.165 [expr {$width - 0.165}] [expr {$height - 0.165}]] {
-    rect psc $x1 $y1 $x2 $y2
-    rect mcon $x1 $y1 $x2 $y2
-}
+substrate_ring $width $height
 
 # pins
 pin vdd 1 metal3 33.35 [expr {$height - 0.5}] 33.65 $height

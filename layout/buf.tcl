@@ -183,19 +183,7 @@ foreach x [list $pd_x [mirror $pd_x]] {
 both metal1 [expr {$pd_x - 0.16}] 10.64 $join_right 10.96
 
 # substrate ring
-foreach {x1 y1 x2 y2} [list 0 0 $width 0.5  0 [expr {$height - 0.5}] $width $height \
-        0 0 0.5 $height  [expr {$width - 0.5}] 0 $width $height] {
-    rect psd $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-}
-foreach {x1 y1 x2 y2} [list 0.165 0.165 [expr {$width - 0.165}] 0.335 \
-        0.165 [expr {$height - 0.335}] [expr {$width - 0.165}] [expr {$height - 0.165}] \
-        0.165 0.165 0.335 [expr {$height - 0.165}] \
-        [expr {$width - 0.335}] 0.165 [expr {$width - 0.165}] [expr {$height - 0.165}]] {
-    rect psc $x1 $y1 $x2 $y2
-    rect mcon $x1 $y1 $x2 $y2
-}
+substrate_ring $width $height
 
 # pins
 pin vdd 1 metal3 [expr {$cx - 0.15}] 0 [expr {$cx + 0.15}] 0.5

@@ -32,3 +32,19 @@ proc pin {name index layer x1 y1 x2 y2} {
     label $name c $layer
     port make $index
 }
+
+proc substrate_ring {width height} {
+    foreach {x1 y1 x2 y2} [list 0 0 $width 0.5  0 [expr {$height - 0.5}] $width $height \
+            0 0 0.5 $height  [expr {$width - 0.5}] 0 $width $height] {
+        rect psd $x1 $y1 $x2 $y2
+        rect locali [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+        rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    }
+    foreach {x1 y1 x2 y2} [list 0.165 0.165 [expr {$width - 0.165}] 0.335 \
+            0.165 [expr {$height - 0.335}] [expr {$width - 0.165}] [expr {$height - 0.165}] \
+            0.165 0.165 0.335 [expr {$height - 0.165}] \
+            [expr {$width - 0.335}] 0.165 [expr {$width - 0.165}] [expr {$height - 0.165}]] {
+        rect psc $x1 $y1 $x2 $y2
+        rect mcon $x1 $y1 $x2 $y2
+    }
+}

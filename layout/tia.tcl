@@ -55,19 +55,7 @@ place $off_switch moff 33.6 34.355
 place $hold_switch mhold 35.0 35.355
 
 # substrate ring
-foreach {x1 y1 x2 y2} [list 0 0 $width 0.5  0 [expr {$height - 0.5}] $width $height \
-        0 0 0.5 $height  [expr {$width - 0.5}] 0 $width $height] {
-    rect psd $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-}
-foreach {x1 y1 x2 y2} [list 0.165 0.165 [expr {$width - 0.165}] 0.335 \
-        0.165 [expr {$height - 0.335}] [expr {$width - 0.165}] [expr {$height - 0.165}] \
-        0.165 0.165 0.335 [expr {$height - 0.165}] \
-        [expr {$width - 0.335}] 0.165 [expr {$width - 0.165}] [expr {$height - 0.165}]] {
-    rect psc $x1 $y1 $x2 $y2
-    rect mcon $x1 $y1 $x2 $y2
-}
+substrate_ring $width $height
 
 # a tap column between the loads and the tails keeps the tail row within latch-up reach of the substrate ties
 rect psd 20.1 0.5 20.6 31.3
