@@ -421,6 +421,21 @@ def fit_coupling(frequency, light_response, inb_ohm, ina_ohm, share):
     return 10 ** result.x[0]
 
 
+def sweep(folder):
+    """The limiter sweep's three parts, coarse reach, fine centre and coarse reach, joined at their shared ends."""
+    currents, outputs = [], []
+    for part in ("low", "centre", "high"):
+        current, output_v = read(Path(folder) / f"forward_sweep_{part}.dat", 2)
+        if currents:
+            if abs(current[0] - currents[-1][-1]) > 1e-12:
+                raise ModelError(f"the limiter sweep's {part} part starts at {current[0] * 1e6:.4g} uA, "
+                                 f"not where the part before it ends")
+            current, output_v = current[1:], output_v[1:]
+        currents.append(current)
+        outputs.append(output_v)
+    return np.concatenate(currents), np.concatenate(outputs)
+
+
 def fit_limiter(current, output_v):
     centre = int(np.argmin(np.abs(current - stimulus.CURRENT_AVERAGE)))
     if not 0 < centre < current.size - 1 or abs(current[centre] - stimulus.CURRENT_AVERAGE) > 1e-9:
@@ -434,12 +449,17 @@ def fit_limiter(current, output_v):
         point = int(np.argmin(np.abs(current - end)))
         shortfall.append(100 * (1 - swing[point] / linear[point]))
 
+    # each point weighs for the current between its neighbours' midpoints, so the fine centre and the
+    # coarse reach count as a sweep of even steps would; the widest step weighs 1
+    span = np.gradient(current)
+    weight = np.sqrt(span / span.max())
+
     def full_scale(side):
         chosen = side & (np.abs(linear) > 0)
 
         def residual(log_scale):
             scale = 10 ** log_scale[0]
-            return scale * np.tanh(linear[chosen] / scale) - swing[chosen]
+            return weight[chosen] * (scale * np.tanh(linear[chosen] / scale) - swing[chosen])
 
         result = optimize.least_squares(residual, [math.log10(4 * np.abs(linear).max())], bounds=([-3], [2]))
         return 10 ** result.x[0]
@@ -477,7 +497,7 @@ def fit(folder):
     if not forward["gate_pf"] > 0:
         raise ModelError(f"the gm gates load the line with {forward['gate_pf']:.4g} pF")
     line_figures = printed(folder / "line.log", ("line_ohm", "partial_ohm", "fast_ohm", "line_pf", "total_pf"))
-    current, output_v = read(folder / "forward_sweep.dat", 2)
+    current, output_v = sweep(folder)
     low, high = stimulus.CURRENT_AVERAGE - LIMITER_PEAK / 2, stimulus.CURRENT_AVERAGE + LIMITER_PEAK / 2
     if abs(current[0] - low) > 1e-12 or abs(current[-1] - high) > 1e-12:
         raise ModelError(f"the limiter sweep does not run from {low * 1e6:.4g} to {high * 1e6:.4g} uA")

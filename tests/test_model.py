@@ -155,6 +155,44 @@ def test_limiter_fit_and_worse_end(high, low):
     assert result["compression_pct"] == pytest.approx(100 * worse, rel=0.02)
 
 
+def clipped(current):
+    """A limiter that is not a tanh: it bends like one, then clips hard at 0.45 V."""
+    linear = 20e3 * (current - 15e-6)
+    return np.clip(0.5 * np.tanh(linear / 0.5), -0.45, 0.45)
+
+
+def test_fine_centre_and_coarse_reach_fit_as_the_even_sweep():
+    even = 15e-6 + np.arange(-400, 401) * 2.5e-6
+    index = np.arange(-400, 401)
+    split = even[(np.abs(index) <= 40) | (index % 10 == 0)]
+    whole = model.fit_limiter(even, clipped(even))
+    part = model.fit_limiter(split, clipped(split))
+    assert part["limiter_high_v"] == pytest.approx(whole["limiter_high_v"], rel=1e-3)
+    assert part["limiter_low_v"] == pytest.approx(whole["limiter_low_v"], rel=1e-3)
+
+
+def write_sweep(path, current):
+    path.write_text("i(sweep) output\n" + "".join(f"{c:.6e} {v:.6e}\n" for c, v in zip(current, clipped(current))))
+
+
+def test_sweep_joins_its_three_parts(tmp_path):
+    write_sweep(tmp_path / "forward_sweep_low.dat", np.arange(-985, -84, 25) * 1e-6)
+    write_sweep(tmp_path / "forward_sweep_centre.dat", np.arange(-85, 115.1, 2.5) * 1e-6)
+    write_sweep(tmp_path / "forward_sweep_high.dat", np.arange(115, 1016, 25) * 1e-6)
+    current, output = model.sweep(tmp_path)
+    assert current.size == 37 + 80 + 36
+    assert np.all(np.diff(current) > 0)
+    assert output == pytest.approx(clipped(current), abs=1e-6)
+
+
+def test_sweep_with_a_gap_fails(tmp_path):
+    write_sweep(tmp_path / "forward_sweep_low.dat", np.arange(-985, -84, 25) * 1e-6)
+    write_sweep(tmp_path / "forward_sweep_centre.dat", np.arange(-80, 115.1, 2.5) * 1e-6)
+    write_sweep(tmp_path / "forward_sweep_high.dat", np.arange(115, 1016, 25) * 1e-6)
+    with pytest.raises(ModelError, match="centre part starts"):
+        model.sweep(tmp_path)
+
+
 def test_limiter_sides(simple):
     parameters = with_changes(simple, limiter_high_v=0.1, limiter_low_v=0.4)
     result = model.limiter(parameters, [0.1, -0.1, 0.0])

@@ -120,11 +120,21 @@ set share_value = $&share
 let centre = share*15u
 set centre_value = $&centre
 
-* limiter sweep, loop still open, over the swing of peaks up to 2 mA about the 15 uA level
+* limiter sweep, loop still open, over the swing of peaks up to 2 mA about the 15 uA level: every 2.5 uA
+* within 100 uA of that level, where the slope and the compression at 0 and 30 uA are read, and every
+* 25 uA in the reach beyond. The kit's HSPICE compatibility solves each point of a dc sweep from scratch,
+* about a second a point with every block extracted, so the reach is coarse; the fit weighs each point
+* by the current it stands for.
 alter fshare gain=$share_value
 alter ishare dc=$centre_value
-dc iph -985u 1015u 2.5u
+dc iph -985u -85u 25u
 let output = v(outp)-v(outn)
-wrdata forward_sweep.dat output
+wrdata forward_sweep_low.dat output
+dc iph -85u 115u 2.5u
+let output = v(outp)-v(outn)
+wrdata forward_sweep_centre.dat output
+dc iph 115u 1015u 25u
+let output = v(outp)-v(outn)
+wrdata forward_sweep_high.dat output
 .endc
 .end
