@@ -14,6 +14,8 @@ iph junction inb dc 15u ac 1
 * commented out), so the bench adds nothing for the poly resistors.
 
 .control
+* ngspice runs no noise analysis with KLU, which the configuration sets for every other run
+option sparse
 ac lin 1 10meg 10meg
 let zt_10meg = mag(v(outp)-v(outn))
 print zt_10meg

@@ -24,8 +24,8 @@ rpd pdsrc pd 100
 
 * a release runs to its settled window; the reference as far as the latest release of its bench
 .param latest_release={max(200n, max(reach_high*(high_edge - clock_period/2), reach_low*(low_edge - clock_period/2)))}
-* 200 ps steps give the wake times at tt of 100 ps to 0.04 ns, in about 60% of the time
-.tran 200p {(released ? release_time : latest_release) + record_after}
+* 400 ps steps give the wake times of 200 ps steps at tt and ff_hot to 0.08 ns, in about 75% of the time
+.tran 400p {(released ? release_time : latest_release) + record_after}
 
 .control
 set num_threads=1

@@ -310,7 +310,9 @@ The Python model carries the forward path as one real pole and two pole pairs, t
 cancellation loop with the filter as a 24-section RC line and its bypass taps, a static
 limiter, the lit offset and the input-referred noise. The limiter is fitted to a DC sweep
 of the photocurrent with the loop held at its 15 µA level, over the swing of peaks up to
-2 mA, which holds the stated overload (Sensitivity and overload). Its parameters come
+2 mA, which holds the stated overload (Sensitivity and overload), in steps of 2.5 µA
+within 100 µA of that level and 25 µA beyond, each point weighed by the current it stands
+for. Its parameters come
 from block runs of the receiver at each corner, with every block extracted. In the model
 bench of make million at commit 334f8de its noiseless eye at 30 µA is within 0.47%
 (ff_hot) to 3.4% (ss_cold) of the transistor eye, and its loop gain is 10.0 to 26.2 over

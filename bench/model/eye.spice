@@ -18,7 +18,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 50p 960n
+* the eye bench's 100 ps step: at ss_cold the eye moves 0.06 mV from 50 ps, in 63% of the time
+tran 100p 960n
 wrdata eye.dat v(outp) v(outn)
 .endc
 .end

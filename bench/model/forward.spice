@@ -127,6 +127,8 @@ set centre_value = $&centre
 * by the current it stands for.
 alter fshare gain=$share_value
 alter ishare dc=$centre_value
+* every point starts from gmin stepping, where a first plain Newton run would fail anyway
+option noopiter
 dc iph -985u -85u 25u
 let output = v(outp)-v(outn)
 wrdata forward_sweep_low.dat output

@@ -16,6 +16,8 @@ iph junction inb dc 15u ac 1
 * so nothing is added for the poly resistors
 
 .control
+* ngspice runs no noise analysis with KLU, which the configuration sets for every other run
+option sparse
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
