@@ -26,7 +26,9 @@ KIT_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
 LOCKED := tt ss_cold ss_hot ff_hot
 CROSSINGS := ff_1v62_85c_rclow ff_1v62_m40c_rchigh ss_1v98_85c_rclow ss_1v62_m40c_rclow ff_1v98_85c_rchigh
 
-all: seq stimulus eye macro
+# the eye and the macro's views side by side once the layouts and the sequencer are built
+all: seq stimulus layout
+	$(MAKE) --no-print-directory -j 2 eye macro
 
 seq: $(SEQ)/seq.spice $(SEQ)/seq_ic.spice $(SEQ)/seq_ic_extracted.spice $(SEQ)/seq.gds
 
@@ -77,12 +79,16 @@ eye: seq stimulus layout
 	signoff sim signoff/flume_rx.toml eye --corner tt
 	$(PYTHON) scripts/plots.py eye build/signoff/flume_rx.sim.eye/spec/eye/tt/eye.dat build/eye_tt.png
 
-# the configurations run side by side, because the receiver's wake-up decks are the longest job
+# the tests and the configurations run side by side, because the receiver's wake-up decks are the longest job
 check: seq layout macro
-	$(PYTHON) -m pytest -q
-	$(MAKE) --no-print-directory -j $(words $(CONFIGS)) $(addprefix signoff-,$(notdir $(basename $(CONFIGS))))
+	$(MAKE) --no-print-directory -j $(words pytest $(CONFIGS)) pytest $(addprefix signoff-,$(notdir $(basename $(CONFIGS))))
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+pytest:
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q > build/pytest.log 2>&1; status=$$?; \
+		echo "$(PYTHON) -m pytest -q"; cat build/pytest.log; exit $$status
 
 signoff-%:
 	@mkdir -p build
@@ -176,4 +182,4 @@ datasheet:
 clean:
 	rm -rf build
 
-.PHONY: all seq layout macro stimulus eye check corners extremes release mismatch million integrator datasheet clean
+.PHONY: all seq layout macro stimulus eye check pytest corners extremes release mismatch million integrator datasheet clean

@@ -279,12 +279,13 @@ in the Wake-up note.
        mismatch wake-ups and long cases in recorded make targets.
      - CI's own time, with the wake-up benches running one transient per ngspice run.
 
-       CI of 6457bed took 38.1 minutes on 8 cores, from a clean clone with an empty
-       HOME, against the 25 minutes allowed: the receiver's configuration alone took 34
-       minutes, with every block and the sequencer extracted, the model bench's limiter
-       swept to 2 mA (up to 20 minutes at ss_cold) and the wake-up transients capped at
-       200 ps steps (about 14 minutes a corner, four side by side). It is on the pending
-       list.
+       CI of 6457bed took 38.1 minutes on 8 cores against the 25 minutes allowed, with
+       every block and the sequencer extracted. With KLU for every run, the limiter sweep
+       fine only at its centre and the wake-up transients capped at 400 ps (the note CI
+       over its time with every block extracted), CI of 9523c5e took 23.4 minutes from a
+       clean clone with an empty HOME: the receiver's configuration took 913 s for its
+       rows and 169 s for its faults, the wake-up bench about 450 s a corner under CI's
+       load.
    * - 30
      - The stock flow synthesises the sequencer itself, buffers every port and adds
        clock-tree cells, so LVS of the top level against the netlist from Yosys would

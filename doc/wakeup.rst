@@ -53,12 +53,16 @@ the clock tree does not switch for the rest of the record.
 
 Each transient is its own ngspice run, and each record ends 1.3 µs after its own release
 (the 1 µs limit and the 300 ns settled window), the reference at the latest release's
-end. The transient's step is capped at 200 ps. At tt that gives wake times within 0.04 ns of a
-100 ps cap (369.725, 364.725 and 529.658 ns against 369.733, 364.733 and 529.689 ns,
-signoff sim signoff/flume_rx.toml wakeup --corner tt -j 4 on the tree of f81ba0c, once
-with each cap), and one transient takes 124 to 152 s of one core against 231 to 240 s.
-A 100 ps cap had given wake times within 0.04 ns of a 50 ps cap (against the CI run of
-ee01eee). make extremes and make mismatch at commit 72bf6a2 ran with the 50 ps cap. CI runs two mismatch samples at ss_cold and
+end. The transient's step is capped at 400 ps. At tt and ff_hot that gives wake times
+within 0.08 ns of a 200 ps cap: 369.73, 364.73 and 529.65 ns at tt and 432.11, 364.61
+and 584.60 ns at ff_hot (nominal, highest and lowest average), against 369.725, 364.725
+and 529.658 ns at tt and 432.184, 364.684 and 584.666 ns at ff_hot in the CI run of
+36f58fe (200 ps), from signoff sim
+signoff/flume_rx.toml wakeup --corner tt,ff_hot -j 2 on the same tree with the 400 ps
+cap. Both ran with KLU. The reference transient at tt takes 126 s of one core against
+168 s (7314 time points against 10739). A 200 ps cap had given wake times within 0.04 ns of a
+100 ps cap at tt (on the tree of f81ba0c), and a 100 ps cap within 0.04 ns of a 50 ps
+cap (against the CI run of ee01eee). make extremes and make mismatch at commit 72bf6a2 ran with the 50 ps cap. CI runs two mismatch samples at ss_cold and
 ff_hot, the locked corners of the highest and the lowest loop gain, and make mismatch
 runs five samples at each locked corner.
 

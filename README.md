@@ -91,7 +91,7 @@ From the sign-off run CI of 6457bed.
 | `make` | draws the six analog blocks and the macro, runs the sequencer through the stock flow and writes its SPICE and GDS, regenerates the photocurrent patterns, runs the PRBS7 eye at tt with its plot (build/eye_tt.png), and writes the macro's views as `make macro` does |
 | `make layout` | draws tia, gm, lpf, ma, buf and bias from layout/*.tcl with Magic into build/layout, and the macro's top level around them and the routed sequencer |
 | `make macro` | writes the macro's GDS, its LEF (pins and obstructions) and its extracted netlist into build/macro |
-| `make check` | builds the layouts and the macro's views, runs pytest, then `signoff run` on each configuration in signoff/ (the receiver, each drawn block and the macro), and prints signoff/pending |
+| `make check` | builds the layouts and the macro's views, runs pytest and `signoff run` on each configuration in signoff/ (the receiver, each drawn block and the macro) side by side, and prints signoff/pending |
 | `make corners` | runs every bench at the four locked corners and at the five crossings of the supply, temperature and passive ranges, outside CI, and writes doc/corners.rst from each corner's values.csv and table.md |
 | `make extremes` | runs the wake-up at the fastest and the slowest bypassed loop, the slowest with a 3σ forward offset of either sign, outside CI, recorded in the Wake-up note |
 | `make mismatch` | runs the wake-up with five mismatch samples at each locked corner, outside CI |
