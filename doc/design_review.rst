@@ -282,9 +282,9 @@ in the Wake-up note.
        CI of 6457bed took 38.1 minutes on 8 cores against the 25 minutes allowed, with
        every block and the sequencer extracted. With KLU for every run, the limiter sweep
        fine only at its centre and the wake-up transients capped at 400 ps (the note CI
-       over its time with every block extracted), CI of 9523c5e took 23.4 minutes from a
-       clean clone with an empty HOME: the receiver's configuration took 913 s for its
-       rows and 169 s for its faults, the wake-up bench about 450 s a corner under CI's
+       over its time with every block extracted), CI of b6fb71f took 23.3 minutes from a
+       clean clone with an empty HOME: the receiver's configuration took 876 s for its
+       rows and 241 s for its faults, the wake-up bench about 450 s a corner under CI's
        load.
    * - 30
      - The stock flow synthesises the sequencer itself, buffers every port and adds

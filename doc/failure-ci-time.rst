@@ -50,6 +50,8 @@ Attempts
    the model bench's rows unrun.
 2. CI of 9523c5e (all of the above): passed in 23.4 minutes on 8 cores, signoff run
    signoff/flume_rx.toml with spec 913 s and faults 169 s.
+3. CI of b6fb71f (the same, with the tests beside the configurations and the eye beside
+   the macro's views): passed in 23.3 minutes, spec 876 s and faults 241 s.
 
 The first runs were on commit 482b99b's tree at ss_cold and tt, from the decks that
 ``signoff sim signoff/flume_rx.toml model --corner ss_cold -j 1`` and
