@@ -1,5 +1,5 @@
 # make: layouts, sequencer netlist, stimulus and the typical PRBS7 eye with its plot
-# make layout: tia, gm, lpf, ma, buf and bias drawn from layout/*.tcl into build/layout, and the macro around them
+# make layout: tia, gm, lpf, ma, buf, bias and refshare drawn from layout/*.tcl into build/layout, and the macro around them
 # make macro: the macro's GDS, LEF and extracted netlist in build/macro
 # make check: layouts, pytest, signoff run on each configuration, pending list
 # make corners: every bench at the locked corners and the crossings, outside CI, into doc/corners.rst
@@ -18,7 +18,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ := build/seq
 ROUTED := build/seqflow/results/sky130hd/seq/base
 BENCHES := ac psrr eye cid offset wakeup op stab noise pd
-DRAWN := tia gm lpf ma buf bias
+DRAWN := tia gm lpf ma buf bias refshare
 comma := ,
 space := $(empty) $(empty)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
