@@ -45,8 +45,8 @@ proc channel {name x0 y0} {
     identify $name
 }
 
-# channel row above the rails and the track channel, the reference between the middle two
-set row_y 21.0
+# channel row above the track channel and the rails, the reference between the middle two
+set row_y 55.5
 set gap 8.0
 set reference_width 54.0
 set left [list 4.0]
@@ -63,20 +63,22 @@ foreach k {1 2 3 4} x0 $left {
 }
 place refshare xref $reference_x $reference_y
 
-# tracks on m2 along the bottom, every riser on m3
-set track_ibias 2.0
-set track_clk 3.0
+# tracks on m2 under the row, every riser on m3
+set track_ibias 43.0
+set track_clk 44.0
 foreach k {1 2 3 4} {
-    set track_pd$k [expr {3.0 + $k}]
-    set track_copy$k [expr {7.0 + $k}]
+    set track_pd$k [expr {44.0 + $k}]
+    set track_copy$k [expr {48.0 + $k}]
 }
 
-# rails: vss on m2 under the row, touching each channel's vss plane, vdd on m5 below it
-set vss_low 18.0
-set vdd_low 13.0
-set vdd_high 17.0
-rect metal2 0 $vss_low $width $row_y
-rect metal5 0 $vdd_low $width $vdd_high
+# The rails lie one over the other along the bottom, vdd on m5 and vss on m3. They are 40 um wide
+# because with 4.2 mA a channel the far channel sits about 6 mV below the vdd pin and 11 mV above
+# the vss pin, both on the left edge.
+set rail_low 1.0
+set rail_high 41.0
+rect metal5 0 $rail_low $width $rail_high
+rect metal3 0 $rail_low $width $rail_high
+set pad_low 54.0
 
 foreach k {1 2 3 4} x0 $left {
     set right [expr {$x0 + $macro_width}]
@@ -84,8 +86,8 @@ foreach k {1 2 3 4} x0 $left {
     # vdd from the channel's m4 pin down to the m5 rail, every wire overlapping its pin by 0.3
     set vdd_x1 [expr {$right - 15.3}]
     set vdd_x2 [expr {$right - 11.65}]
-    rect metal4 $vdd_x1 $vdd_low $vdd_x2 [expr {$row_y + 0.3}]
-    rect via4 [expr {$vdd_x1 + 0.3}] [expr {$vdd_low + 0.3}] [expr {$vdd_x2 - 0.3}] [expr {$vdd_high - 0.3}]
+    rect metal4 $vdd_x1 $rail_low $vdd_x2 [expr {$row_y + 0.3}]
+    rect via4 [expr {$vdd_x1 + 0.3}] [expr {$rail_low + 0.3}] [expr {$vdd_x2 - 0.3}] [expr {$rail_high - 0.3}]
 
     # inputs straight down to the bottom edge, outputs straight up to the top
     set ina_x$k [expr {$right - 5.0}]
@@ -98,8 +100,10 @@ foreach k {1 2 3 4} x0 $left {
     rect metal4 [expr {[set outp_x$k] - 0.2}] $top [expr {[set outp_x$k] + 0.2}] $height
     rect metal4 [expr {[set outn_x$k] - 0.2}] $top [expr {[set outn_x$k] + 0.2}] $height
 
-    # vss rail onto the channel's own vss plane
-    rect metal2 [expr {$right - 15.9}] $row_y [expr {$right - 0.5}] [expr {$row_y + 0.3}]
+    # vss from the channel's m2 plane through a pad and an m3 strap down to the rail
+    rect metal2 [expr {$right - 15.9}] $pad_low [expr {$right - 0.5}] [expr {$row_y + 0.3}]
+    rect metal3 [expr {$right - 15.9}] [expr {$rail_high - 0.5}] [expr {$right - 0.5}] $row_y
+    rect via2 [expr {$right - 15.7}] [expr {$pad_low + 0.2}] [expr {$right - 0.7}] [expr {$row_y - 0.2}]
 
     # reference, power-down and clock out of the right side and down the gap to their tracks
     set ibias_y [expr {$row_y + 122.835}]
@@ -132,22 +136,24 @@ vwire metal3 $ibias_x $reference_y $track_ibias 0.3
 via2 $ibias_x $track_ibias
 hwire metal2 $track_ibias $ibias_x $width
 
-# the reference's vss ring down to the rail, its vdd around its right side to the m5 rail
-rect metal2 [expr {$reference_x + 1.0}] $vss_low [expr {$reference_x + 6.0}] [expr {$reference_y + 0.45}]
+# the reference's vss ring down to the rail, its vdd around its right side and down on m4
+rect metal2 [expr {$reference_x + 1.0}] $pad_low [expr {$reference_x + 6.0}] [expr {$reference_y + 0.45}]
 foreach dx {1.5 2.5 3.5 4.5 5.5} {
     via1 [expr {$reference_x + $dx}] [expr {$reference_y + 0.25}]
 }
+rect metal3 [expr {$reference_x + 1.0}] [expr {$rail_high - 0.5}] [expr {$reference_x + 6.0}] $row_y
+rect via2 [expr {$reference_x + 1.2}] [expr {$pad_low + 0.2}] [expr {$reference_x + 5.8}] [expr {$row_y - 0.2}]
 set turn_y [expr {$reference_y + 36.5}]
 set vdd_x [expr {$reference_x + $reference_width + 3.0}]
 vwire metal3 [expr {$reference_x + 27.0}] [expr {$reference_y + 34.4}] $turn_y 0.3
 hwire metal3 $turn_y [expr {$reference_x + 27.0}] $vdd_x 0.3
-vwire metal3 $vdd_x $turn_y 15.0 0.3
-via3 $vdd_x 15.0
-via4 $vdd_x 15.0
+via3 $vdd_x $turn_y
+rect metal4 [expr {$vdd_x - 2.0}] [expr {$rail_low}] [expr {$vdd_x + 0.2}] [expr {$turn_y + 0.2}]
+rect via4 [expr {$vdd_x - 1.7}] [expr {$rail_low + 0.3}] [expr {$vdd_x - 0.1}] [expr {$rail_high - 0.3}]
 
 # pins: inputs on the bottom edge, outputs on the top, reference, clock and power-down on the right
-pin vdd 1 metal5 0 $vdd_low 0.5 $vdd_high
-pin vss 2 metal2 0 $vss_low 0.5 $row_y
+pin vdd 1 metal5 0 $rail_low 0.5 $rail_high
+pin vss 2 metal3 0 $rail_low 0.5 $rail_high
 set index 3
 foreach k {1 2 3 4} {
     foreach {name edge} {ina bottom inb bottom outp top outn top} {
