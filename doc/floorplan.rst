@@ -154,6 +154,110 @@ smaller filter or the MIM array over the active blocks.
 .. image:: macro_layout.png
    :width: 90%
 
+Four-channel array
+------------------
+
+The shared reference (layout/refshare.tcl) copies the array's ibias into one current a
+channel. Its pfet diode and four outputs are ten two-finger units of 10/2 in one row with
+a dummy finger at each end, placed a b c d e e d c b a with the diode in the middle, so the
+five devices share one centroid. The nfet diode and its copy (16/8 each) share one
+diffusion and its source strip, between two dummy devices of the same size with every
+terminal on vss. A substrate ring, a substrate tap row over the nfet devices and an n-tap
+row under the pfet row tie the block. ibias and the four copies leave on the bottom edge on
+metal3, and vdd on the top edge. The block is 54 µm by 34.6 µm, 1,891 µm² by LVS in
+signoff/refshare.toml.
+
+.. list-table:: Copy currents of the extracted shared reference, each copy pin 0.325 V below vdd
+   :header-rows: 1
+
+   * - Corner
+     - Smallest copy (µA)
+     - Spread of the four copies (µA)
+   * - tt
+     - 19.51
+     - 0.05 to 0.55
+   * - ss_cold
+     - 19.19
+     - 0.06 to 0.63
+   * - ff_hot
+     - 19.69
+     - 0.05 to 0.50
+
+The smallest copy is the nominal circuit's, and the spread is the range over 30 mismatch
+samples with fixed seeds, from ``signoff sim signoff/refshare.toml refshare_copies --corner
+CORNER`` at commit f6c4a18. The configuration's rows judge tt alone.
+
+The array (layout/flume_rx4.tcl, ``make array``) places four copies of the drawn macro,
+each turned a quarter turn counter-clockwise, in a row with 8 µm gaps, and the shared
+reference between the second and third channels at the foot of the row. Each channel's
+inputs run straight down to the array's bottom edge on metal4 and its outputs straight up
+to the top edge. Its ibias, pd and clk leave its right side on metal3 into the gap and drop
+on metal3 risers to ten metal2 tracks under the row (ibias, clk, pd1 to pd4, copy1 to
+copy4). The copy tracks join the reference's copy pins to the channels' ibias risers, one
+clk track feeds the four clk pins, and ibias, clk and pd1 to pd4 leave on the right edge.
+
+vdd on metal5 and vss on metal3 run one over the other along the bottom, 40 µm wide, with
+their pins on the left edge. Each channel takes vdd through a metal4 strap with a via4
+array onto its metal4 rail, and vss through a metal2 pad on its vss plane and a metal3
+strap. At 4.2 mA a channel (7.5 mW at tt), the sheet resistances of 29 and 47 mΩ/sq put
+the far channel about 6 mV below the vdd pin and 11 mV above the vss pin.
+
+.. list-table:: Pins of the array (K = 1 to 4, channel 1 on the left)
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - Centre (µm)
+   * - inaK
+     - bottom
+     - metal4
+     - x = 201.01, 411.01, 683.02, 893.02
+   * - inbK
+     - bottom
+     - metal4
+     - x = 196.43, 406.43, 678.44, 888.44
+   * - outpK
+     - top
+     - metal4
+     - x = 121.01, 331.01, 603.02, 813.02
+   * - outnK
+     - top
+     - metal4
+     - x = 119.51, 329.51, 601.52, 811.52
+   * - ibias
+     - right
+     - metal2
+     - y = 43.0
+   * - clk
+     - right
+     - metal2
+     - y = 44.0
+   * - pdK
+     - right
+     - metal2
+     - y = 45.0, 46.0, 47.0, 48.0
+   * - vdd
+     - left
+     - metal5
+     - y = 21.0, 40 wide
+   * - vss
+     - left
+     - metal3
+     - y = 21.0, 40 wide
+
+The array is 906.22 µm by 315.5 µm, 285,910 µm², of which the four macros take
+208,464 µm². Its DRC in both decks is clean and its LVS matches netlist/flume_rx4.spice
+with the flow's sequencer netlist, run with ``signoff run bench/array_layout.toml`` at
+commit f6c4a18. That configuration has no rows yet, so the run ends with its spec step
+failing on the missing rows.
+
+.. image:: refshare_layout.png
+   :width: 30%
+
+.. image:: array_layout.png
+   :width: 90%
+
 Matching
 --------
 
