@@ -1,7 +1,7 @@
 # make: layouts, sequencer netlist, stimulus and the typical PRBS7 eye with its plot
 # make layout: tia, gm, lpf, ma, buf, bias and refshare drawn from layout/*.tcl into build/layout, and the macro around them
 # make macro: the macro's GDS, LEF and extracted netlist in build/macro
-# make array: the four-channel array drawn from four turned macros and the shared reference into build/layout
+# make array-layout: the four-channel array drawn from four turned macros and the shared reference into build/layout
 # make check: layouts, pytest, signoff run on each configuration, pending list
 # make corners: every bench at the locked corners and the crossings, outside CI, into doc/corners.rst
 # make extremes: wake-up at the fastest and slowest bypassed loop, outside CI, into build/extremes
@@ -70,7 +70,7 @@ build/layout/flume_rx.gds: $(addprefix build/layout/,$(addsuffix .gds,$(filter-o
 # the array reads the drawn macro and the shared reference
 build/layout/flume_rx4.gds: build/layout/flume_rx.gds build/layout/refshare.gds
 
-array: build/layout/flume_rx4.gds
+array-layout: build/layout/flume_rx4.gds
 
 build/layout/%.gds: layout/%.tcl layout/procs.tcl
 	mkdir -p build/layout
@@ -188,4 +188,4 @@ datasheet:
 clean:
 	rm -rf build
 
-.PHONY: all seq layout macro array stimulus eye check pytest corners extremes release mismatch million integrator datasheet clean
+.PHONY: all seq layout macro array-layout stimulus eye check pytest corners extremes release mismatch million integrator datasheet clean

@@ -187,7 +187,7 @@ The smallest copy is the nominal circuit's, and the spread is the range over 30 
 samples with fixed seeds, from ``signoff sim signoff/refshare.toml refshare_copies --corner
 CORNER`` at commit f6c4a18. The configuration's rows judge tt alone.
 
-The array (layout/flume_rx4.tcl, ``make array``) places four copies of the drawn macro,
+The array (layout/flume_rx4.tcl, ``make array-layout``) places four copies of the drawn macro,
 each turned a quarter turn counter-clockwise, in a row with 8 µm gaps, and the shared
 reference between the second and third channels at the foot of the row. Each channel's
 inputs run straight down to the array's bottom edge on metal4 and its outputs straight up
