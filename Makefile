@@ -6,6 +6,7 @@
 # make extremes: wake-up at the fastest and slowest bypassed loop, outside CI, into build/extremes
 # make release: one release at ss_cold followed to 500 us, outside CI, into build/release
 # make mismatch: wake-up with five mismatch samples at the locked corners, outside CI, into build/mismatch
+# make array: the four-channel array's crosstalk, dark victim and power-down at the locked corners, outside CI, into build/array
 # make million: the model bench with its million-bit runs at the locked corners, outside CI, into doc/million.rst
 # make integrator: sensitivity, overload and eye width against the light's peak at the locked corners, outside CI, into doc/integrator.rst
 # make datasheet RUN=build/signoff/flume_rx NAME="CI of <commit>": plots, characteristics and the README's results
@@ -30,7 +31,7 @@ CROSSINGS := ff_1v62_85c_rclow ff_1v62_m40c_rchigh ss_1v98_85c_rclow ss_1v62_m40
 all: seq stimulus layout
 	$(MAKE) --no-print-directory -j 2 eye macro
 
-seq: $(SEQ)/seq.spice $(SEQ)/seq_ic.spice $(SEQ)/seq_ic_extracted.spice $(SEQ)/seq.gds
+seq: $(SEQ)/seq.spice $(SEQ)/seq_ic.spice $(SEQ)/seq_ic_extracted.spice $(SEQ)/seq_ic_array.spice $(SEQ)/seq.gds
 
 # the sequencer as the stock flow routes it, in a folder of its own because the seq_flow bench empties build/flow
 $(ROUTED)/6_final.v $(ROUTED)/6_final.gds &: rtl/seq.sv flow/config.mk flow/seq.sdc flow/seq_flow.sh flow/seq_sta.tcl
@@ -60,6 +61,10 @@ $(SEQ)/seq_ic.spice: $(SEQ)/seq_state.txt $(SEQ)/seq.spice scripts/seq_idle.py
 # the same table in the names of the sequencer extracted from its layout, which every bench simulates
 $(SEQ)/seq_ic_extracted.spice: $(SEQ)/seq_ic.spice scripts/flat_ic.py
 	$(PYTHON) scripts/flat_ic.py seq $< $@
+
+# and once for each of the array's four channels
+$(SEQ)/seq_ic_array.spice: $(SEQ)/seq_ic.spice scripts/flat_ic.py
+	$(PYTHON) scripts/flat_ic.py array $< $@
 
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN))) build/layout/flume_rx.gds
 
@@ -127,6 +132,20 @@ release: seq stimulus layout
 		echo "exit status $$?" >> build/release/release.log
 	cat build/release/release.log
 
+# the array's four benches at every locked corner, each crosstalk bench with its two transients side by side
+ARRAY_BENCHES := array_crosstalk array_dark array_pd
+
+array: seq stimulus layout
+	rm -rf build/array
+	mkdir -p build/array
+	git describe --always --dirty=' with uncommitted changes' > build/array/commit
+	date +%F >> build/array/commit
+	echo "signoff sim bench/array.toml $(ARRAY_BENCHES) --corner $(subst $(space),$(comma),$(LOCKED)) -j 2 --out build/array/run" \
+		> build/array/array.log
+	signoff sim bench/array.toml $(ARRAY_BENCHES) --corner $(subst $(space),$(comma),$(LOCKED)) -j 2 \
+		--out build/array/run >> build/array/array.log 2>&1; echo "exit status $$?" >> build/array/array.log
+	cat build/array/array.log
+
 mismatch: seq stimulus layout
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
@@ -182,4 +201,4 @@ datasheet:
 clean:
 	rm -rf build
 
-.PHONY: all seq layout macro stimulus eye check pytest corners extremes release mismatch million integrator datasheet clean
+.PHONY: all seq layout macro stimulus eye check pytest corners extremes release array mismatch million integrator datasheet clean

@@ -113,12 +113,52 @@ def test_committed_parts_match(name):
     assert path.read_text() == stimulus.subcircuit(name, stimulus.pattern(name))
 
 
-def test_main_writes_three_files(tmp_path):
+def test_main_writes_every_part(tmp_path):
     assert stimulus.main([str(tmp_path)]) == 0
     names = sorted(path.name for path in tmp_path.iterdir())
-    assert names == ["light_cid.spice", "light_eye.spice", "light_wake.spice"]
+    assert names == ["light_cid.spice", "light_eye.spice", "light_eye_phase32.spice", "light_eye_phase64.spice",
+                     "light_eye_phase96.spice", "light_wake.spice"]
     for path in tmp_path.iterdir():
         assert re.search(r"\.subckt light_\w+ k a", path.read_text())
+
+
+@pytest.mark.parametrize("phase", stimulus.AGGRESSOR_PHASES)
+def test_phase_shifts_the_eye_pattern(phase):
+    victim = stimulus.pattern("eye")
+    aggressor = stimulus.pattern("eye", phase)
+    assert len(aggressor) == len(victim)
+    assert aggressor[:127 - phase] == victim[phase:127]
+    assert aggressor[:len(victim) - phase] == victim[phase:]
+    assert aggressor != victim
+
+
+@pytest.mark.parametrize("phase", stimulus.AGGRESSOR_PHASES)
+def test_phase_part_starts_at_the_average(phase):
+    text = stimulus.subcircuit("eye", stimulus.pattern("eye", phase), phase)
+    assert f".subckt light_eye_phase{phase} k a" in text
+    assert text.rstrip().endswith(f".ends light_eye_phase{phase}")
+    time, current = pwl_points(text)
+    assert current[0] == pytest.approx(15e-6)
+    assert np.interp(19.9e-9, time, current) == pytest.approx(15e-6)
+    centres = 20e-9 + (np.arange(len(stimulus.pattern("eye"))) + 0.5) * 2.5e-9
+    assert np.allclose(np.interp(centres, time, current), np.array(stimulus.pattern("eye", phase)) * 30e-6, atol=1e-12)
+
+
+@pytest.mark.parametrize("phase", stimulus.AGGRESSOR_PHASES)
+def test_committed_phase_parts_match(phase):
+    path = ROOT / "bench" / "parts" / f"light_eye_phase{phase}.spice"
+    assert path.read_text() == stimulus.subcircuit("eye", stimulus.pattern("eye", phase), phase)
+
+
+def test_phase_zero_is_the_eye():
+    assert stimulus.pattern("eye", 0) == stimulus.pattern("eye")
+    assert stimulus.label("eye", 0) == "eye"
+
+
+@pytest.mark.parametrize("name", ["cid", "wake"])
+def test_phase_only_for_the_eye(name):
+    with pytest.raises(ValueError):
+        stimulus.pattern(name, 32)
 
 
 def test_main_needs_folder(tmp_path):
