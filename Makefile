@@ -133,7 +133,7 @@ release: seq stimulus layout
 	cat build/release/release.log
 
 # the array's four benches at every locked corner, each crosstalk bench with its two transients side by side
-ARRAY_BENCHES := array_crosstalk array_dark array_pd
+ARRAY_BENCHES := array_crosstalk array_dark array_pd array_copies
 
 array: seq stimulus layout
 	rm -rf build/array

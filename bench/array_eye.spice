@@ -19,12 +19,13 @@ xlight4 junction4 inb4 light_eye_phase96
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp2) v(outn2) v(board) i(vdd)
+save v(outp2) v(outn2) v(outp1) v(outn1) v(board) i(vdd)
 tran 100p 960n
 meas tran idd_avg avg i(vdd) from=300n to=935n
 meas tran vdd_avg avg v(board) from=300n to=935n
 let power_mw = -idd_avg*vdd_avg*1000
 print power_mw
 wrdata array_eye.dat v(outp2) v(outn2)
+wrdata array_aggressor.dat v(outp1) v(outn1)
 .endc
 .end

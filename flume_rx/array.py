@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,9 +19,25 @@ PD_STOP = 1e-6
 PD_WINDOW = 100e-9
 
 
-def victim_eye(folder, name):
+def victim_eye(folder, name, phase=0):
     time, outp, outn = read(folder / f"{name}.dat", 3, until=stimulus.stop_time("eye"))
-    return measure.eye(time, outp, outn, stimulus.pattern("eye"))
+    return measure.eye(time, outp, outn, stimulus.pattern("eye", phase))
+
+
+def aggressor_eye(folder):
+    # channel 1's eye against its own phase, which shows that the aggressors run the pattern they are given
+    phase = stimulus.AGGRESSOR_PHASES[0]
+    return {"aggressor_eye_mv": victim_eye(folder, "array_aggressor", phase)["eye_height_mv"]}
+
+
+def supply_power(folder, name):
+    log = folder / f"{name}.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such file")
+    found = re.findall(r"^power_mw\s*=\s*(\S+)", log.read_text(errors="replace"), re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{log}: {len(found)} lines of power_mw, one expected")
+    return {"power_mw": float(found[0])}
 
 
 def peak_to_peak(time, outp, outn, start=DARK_START):
@@ -53,7 +70,9 @@ def share(with_aggressors, alone):
 # benches
 
 def measure_eye(folder):
-    return victim_eye(folder, "array_eye")
+    figures = victim_eye(folder, "array_eye")
+    figures.update(aggressor_eye(folder))
+    return figures
 
 
 def measure_alone(folder):
@@ -87,11 +106,14 @@ def crosstalk(folder):
 
     running = victim_eye(folder / "array_eye", "array_eye")["eye_height_mv"]
     alone = victim_eye(folder / "array_alone", "array_alone")["eye_height_mv"]
-    return {
+    figures = {
         "eye_running_mv": running,
         "eye_alone_mv": alone,
         "eye_share_pct": share(running, alone),
     }
+    figures.update(aggressor_eye(folder / "array_eye"))
+    figures.update(supply_power(folder / "array_eye", "array_eye"))
+    return figures
 
 
 BENCHES = {

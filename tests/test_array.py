@@ -33,15 +33,38 @@ def run(*arguments):
 
 # victim eye
 
+def write_eye(path, phase=0, swing=0.28):
+    time, difference = received(stimulus.pattern("eye", phase), stimulus.stop_time("eye"), swing=swing)
+    outp, outn = split(difference)
+    write_wave(path, time, outp, outn, names=["time", "v(outp)", "v(outn)"])
+
+
 @pytest.mark.parametrize("name", ["eye", "alone"])
 def test_victim_eye(tmp_path, name):
-    bits = stimulus.pattern("eye")
-    time, difference = received(bits, stimulus.stop_time("eye"))
-    outp, outn = split(difference)
-    write_wave(tmp_path / f"array_{name}.dat", time, outp, outn, names=["time", "v(outp2)", "v(outn2)"])
+    write_eye(tmp_path / f"array_{name}.dat")
+    write_eye(tmp_path / "array_aggressor.dat", phase=32, swing=0.2)
     result = run(name, str(tmp_path))
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["eye_height_mv"] == pytest.approx(280, abs=0.01)
+    if name == "eye":
+        assert figures(result.stdout)["aggressor_eye_mv"] == pytest.approx(200, abs=0.01)
+
+
+def test_aggressor_on_the_victim_phase_is_closed(tmp_path):
+    write_eye(tmp_path / "array_aggressor.dat", phase=0)
+    assert array.aggressor_eye(tmp_path)["aggressor_eye_mv"] < 0
+
+
+def test_power_from_the_deck_log(tmp_path):
+    (tmp_path / "array_eye.log").write_text("idd_avg = -1.6e-02\npower_mw = 2.9858076000e+01\n")
+    assert array.supply_power(tmp_path, "array_eye") == {"power_mw": pytest.approx(29.858076)}
+
+
+@pytest.mark.parametrize("text", ["", "power_mw = 1\npower_mw = 2\n"])
+def test_power_missing_or_repeated(tmp_path, text):
+    (tmp_path / "array_eye.log").write_text(text)
+    with pytest.raises(MeasureError):
+        array.supply_power(tmp_path, "array_eye")
 
 
 def test_victim_eye_record_cut_short(tmp_path):
