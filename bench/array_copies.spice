@@ -25,11 +25,14 @@ let copy2_ua = abs(copy2)*1e6
 let copy3_ua = abs(copy3)*1e6
 let copy4_ua = abs(copy4)*1e6
 print copy1_ua copy2_ua copy3_ua copy4_ua
+set running2 = $&copy2
 
 * channels 1 and 3 in power-down beside the running victim
 alterparam sleep1=1
 alterparam sleep3=1
 reset
+save @m.xdut.xref.xmpo1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.xmpo2.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xref.xmpo3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.xmpo4.msky130_fd_pr__pfet_01v8[id]
 tran 1n 60n
 meas tran asleep1 avg @m.xdut.xref.xmpo1.msky130_fd_pr__pfet_01v8[id] from=40n to=60n
 meas tran asleep2 avg @m.xdut.xref.xmpo2.msky130_fd_pr__pfet_01v8[id] from=40n to=60n
@@ -39,7 +42,7 @@ let asleep1_ua = abs(asleep1)*1e6
 let asleep2_ua = abs(asleep2)*1e6
 let asleep3_ua = abs(asleep3)*1e6
 let asleep4_ua = abs(asleep4)*1e6
-let copy2_shift_pct = 100*(asleep2 - copy2)/copy2
+let copy2_shift_pct = 100*(asleep2 - $running2)/$running2
 print asleep1_ua asleep2_ua asleep3_ua asleep4_ua copy2_shift_pct
 .endc
 .end
