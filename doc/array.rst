@@ -62,44 +62,54 @@ the four locked corners into build/array and records the commit.
 Results
 -------
 
-The victim's eye with three aggressors running matches its eye alone to within 0.01 mV at
-tt and ff_hot. Its differential output moves by at most 0.094 mV between the two runs over
-the eye window at tt. Channel 1's eye against its own phase equals the victim's eye at
-ff_hot, which shows that the aggressors ran their shifted patterns.
+The victim's eye with three aggressors running matches its eye alone to within 0.03 mV at
+tt, ss_cold and ff_hot. Its differential output moves by at most 0.094 mV between the two runs over
+the eye window at tt. Channel 1's eye against its own phase is within 0.1 mV of the victim's eye
+at ss_cold and ff_hot, which shows that the aggressors ran their shifted patterns.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_cold
      - ff_hot
    * - eye_running_mv
      - 411.13
+     - 596.11
      - 269.06
    * - eye_alone_mv
      - 411.13
+     - 596.08
      - 269.06
    * - eye_share_pct
      - 100.001
+     - 100.004
      - 100.000
    * - aggressor_eye_mv
      -
+     - 596.20
      - 269.08
    * - power_mw
      - 29.86
+     - 24.20
      - 34.96
    * - dark_pp_mv
      - 0.274
      -
+     - 0.230
    * - idd_ua, every pd high
      - 100.42
+     -
      -
 
 The tt crosstalk and dark figures come from signoff sim bench/array.toml array_crosstalk
 array_dark --corner tt -j 2 on the tree of b1ab7ae, whose crosstalk bench did not yet print
 power_mw or aggressor_eye_mv; its power is the array_eye deck's own print in that run. The
-ff_hot figures come from signoff sim bench/array.toml array_crosstalk --corner ff_hot -j 1 on
-the tree of 291eb98, and idd_ua from signoff sim bench/array.toml array_pd --corner tt -j 1
+ff_hot crosstalk figures come from signoff sim bench/array.toml array_crosstalk --corner ff_hot
+-j 1 on the tree of 291eb98, the ss_cold ones from the same command with --corner ss_cold at
+5082060, the ff_hot dark figure from signoff sim bench/array.toml array_dark --corner ff_hot -j 1
+at 5082060, and idd_ua from signoff sim bench/array.toml array_pd --corner tt -j 1
 at 5082060. Each crosstalk run takes about 16 minutes of two cores (one per transient).
 
 In power-down the array draws about 100 µA, nearly all of it the shared reference's pfet
