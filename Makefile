@@ -70,10 +70,10 @@ $(SEQ)/seq_ic_array.spice: $(SEQ)/seq_ic.spice scripts/flat_ic.py
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN))) build/layout/flume_rx.gds
 
 # the top level reads every block but the array's shared reference, and the flow's sequencer
-build/layout/flume_rx.gds: $(addprefix build/layout/,$(addsuffix .gds,$(filter-out refshare,$(DRAWN)))) $(SEQ)/seq.gds
+build/layout/flume_rx.gds: $(addprefix build/layout/,$(addsuffix .gds,$(filter-out refshare,$(DRAWN)))) $(SEQ)/seq.gds layout/wires.tcl
 
 # the array reads the drawn macro and the shared reference
-build/layout/flume_rx4.gds: build/layout/flume_rx.gds build/layout/refshare.gds
+build/layout/flume_rx4.gds: build/layout/flume_rx.gds build/layout/refshare.gds layout/wires.tcl
 
 array-layout: build/layout/flume_rx4.gds
 

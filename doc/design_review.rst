@@ -262,15 +262,22 @@ in the Wake-up note.
        against a 20 µA reference.
      - serious
      - The shared bias sends a current per channel, and each channel has its own diodes
-       and replica. A sleeping channel's copy goes into a dummy load.
-     - The four-channel array is not built yet, so no check covers this yet.
+       and replica. A sleeping channel's copy keeps flowing into that channel, because its
+       replica and hold run from it in power-down, so the shared reference sees the same
+       load in either state and no dummy load is needed.
+     - array_copies in the Four-channel array note: at tt channel 2's copy moves by
+       +0.041% (19.690 to 19.698 µA) with channels 1 and 3 in power-down, from signoff sim
+       bench/array.toml array_copies --corner tt at 5082060. The waking-neighbour case is
+       not built yet.
    * - 28
      - A sleeping channel's light moves a shared vbcg. ±4.6 µA into the hold of about
        22 kΩ gives ±100 mV, which each running neighbour's 10 kΩ turns into ±10 µA, a
        third of its swing.
      - serious
      - A hold and replica per channel, fed by its own copy.
-     - The four-channel array is not built yet, so no check covers this yet.
+     - array_dark in the Four-channel array note: the dark victim moves by 0.27 mV
+       peak-to-peak at tt and 0.23 mV at ff_hot with three aggressors running, against 5 mV.
+       A sleeping neighbour's light is not run yet.
    * - 29
      - Nominal, two phases and five mismatch samples with their references are 56
        extracted transients, about 308 core-minutes, before any array case.

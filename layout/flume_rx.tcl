@@ -16,34 +16,13 @@ gds readonly false
 
 load flume_rx -silent
 source layout/procs.tcl
-
-proc hwire {layer y x1 x2 {w 0.4}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 {w 0.4}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
+source layout/wires.tcl
 
 # a via2 under a via3, with the m3 between them at its minimum area
 proc via23 {x y} {
     via2 $x $y
     via3 $x $y
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-
-proc via4 {x y} {
-    rect metal4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
 }
 
 # an m3 riser from a track on m4 to a port on m2 or m3
