@@ -126,22 +126,7 @@ BENCHES = {
 
 
 def main(argv):
-    if not 1 <= len(argv) <= 2 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m flume_rx.array {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
-        return 2
-    bench = argv[0]
-    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print(f"array {bench}: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-
-    try:
-        figures = BENCHES[bench](Path(folder))
-    except (WaveError, MeasureError, RunError) as error:
-        print(f"array {bench}: {error}", file=sys.stderr)
-        return 1
-
-    return measure.print_figures(f"array {bench}", figures)
+    return measure.run_bench("array", BENCHES, argv, (WaveError, MeasureError, RunError))
 
 
 if __name__ == "__main__":

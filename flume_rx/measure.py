@@ -435,24 +435,28 @@ def print_figures(program, figures):
     return 0
 
 
-def main(argv):
-    if not 1 <= len(argv) <= 2 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m flume_rx.measure {{{','.join(BENCHES)}}} [FOLDER]",
-              file=sys.stderr)
+def run_bench(program, benches, argv, errors):
+    """The command line of a post script: BENCH [FOLDER], the folder from SIGNOFF_DIR if not given."""
+    if not 1 <= len(argv) <= 2 or argv[0] not in benches:
+        print(f"usage: python3 -m flume_rx.{program} {{{','.join(benches)}}} [FOLDER]", file=sys.stderr)
         return 2
     bench = argv[0]
     folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print(f"measure {bench}: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{program} {bench}: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
     try:
-        figures = BENCHES[bench](Path(folder))
-    except (WaveError, MeasureError, noise.NoiseError) as error:
-        print(f"measure {bench}: {error}", file=sys.stderr)
+        figures = benches[bench](Path(folder))
+    except errors as error:
+        print(f"{program} {bench}: {error}", file=sys.stderr)
         return 1
 
-    return print_figures(f"measure {bench}", figures)
+    return print_figures(f"{program} {bench}", figures)
+
+
+def main(argv):
+    return run_bench("measure", BENCHES, argv, (WaveError, MeasureError, noise.NoiseError))
 
 
 if __name__ == "__main__":
