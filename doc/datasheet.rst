@@ -188,7 +188,10 @@ A ripple on vdd reaches the output through the inputs' levels, which follow vbcg
 input devices' drain-induced barrier lowering, and the photodiode's 10 kΩ bias path turns
 a movement of ina into a current into one input only. The plateau below 1 MHz is what the
 replica's correction leaves of the barrier lowering. Above it the supply also couples
-into vbcg itself. The row asks for at most 10 µA/V from 10 kHz to 400 MHz.
+into vbcg itself. The row asks for at most 10 µA/V from 10 kHz to 400 MHz. These figures
+are of the six blocks joined by estimated wires, with the ripple on vdd alone and the
+reference current into ibias held steady. The drawn top level's wiring raises them, and
+with the reference mirrored from the macro's vdd the row fails.
 
 .. figure:: eye_tt.png
 
